@@ -1,0 +1,149 @@
+"""sky130A layers, design rules and device facts used by the generators."""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+DBU = 0.001
+GRID = 0.005
+
+
+class KitError(ValueError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_path(kit=KIT):
+    if kit != KIT:
+        raise KitError(f"--kit: unknown kit '{kit}', allowed: {KIT}")
+    path = pdk_root() / kit
+    if not path.is_dir():
+        raise KitError(f"--kit: {kit} is not installed under PDK_ROOT")
+    return path
+
+
+def model_library(kit=KIT):
+    return kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),
+    "licon": (66, 44),
+    "li": (67, 20),
+    "li_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "rpm": (86, 20),
+    "boundary": (235, 4),
+}
+
+# Periphery rules in um, keyed by their names in the SkyWater SKY130 periphery rules
+RULES = {
+    "difftap.1": 0.15,     # diff or tap width
+    "difftap.3": 0.27,     # diff and tap spacing
+    "poly.2": 0.21,        # poly spacing, also between precision resistors
+    "poly.9": 0.48,        # poly resistor to diff or tap
+    "rpm.1a": 1.27,        # rpm width
+    "rpm.2": 0.84,         # rpm spacing
+    "rpm.3": 0.20,         # rpm enclosure of prec_resistor
+    "rpm.4": 0.11,         # psdm enclosure of prec_resistor
+    "rpm.5": 0.095,        # npc enclosure of prec_resistor
+    "npc.2": 0.27,         # npc spacing, merge if closer
+    "npc.5": 0.095,        # largest npc enclosure of a slotted contact head
+    "psd.1": 0.38,         # psdm width
+    "psd.2": 0.38,         # psdm spacing
+    "psd.5b": 0.125,       # psdm enclosure of tap
+    "licon.1": 0.17,       # square licon
+    "licon.1b": 0.19,      # slotted licon width, inside prec_resistor
+    "licon.1c": 2.00,      # slotted licon length, inside prec_resistor
+    "licon.2": 0.17,
+    "licon.2b": 0.35,      # slotted licon spacing, along 0.19 um edges
+    "licon.7": 0.12,       # tap enclosure of licon, one of two adjacent edges
+    "licon.8a": 0.08,      # poly enclosure of poly licon, one of two adjacent sides
+    "li.1": 0.17,
+    "li.3": 0.17,
+    "li.5": 0.08,          # li enclosure of licon, one of two adjacent sides
+    "ct.1": 0.17,          # mcon size
+    "ct.2": 0.19,
+    "m1.1": 0.14,
+    "m1.2": 0.14,
+    "m1.4": 0.03,          # met1 enclosure of mcon
+    "m1.5": 0.06,          # same, one of two adjacent sides
+    "m1.6": 0.083,         # met1 area, um2
+    "via.1a": 0.15,
+    "via.2": 0.17,
+    "via.4a": 0.055,       # met1 enclosure of via
+    "via.5a": 0.085,       # same, one of two adjacent sides
+    "m2.1": 0.14,
+    "m2.2": 0.14,
+    "m2.4": 0.055,         # met2 enclosure of via
+    "m2.5": 0.085,         # same, one of two adjacent sides
+    "m2.6": 0.0676,        # met2 area, um2
+}
+
+# Slotted contacts allowed in one head of each res_high_po width (rpm.1g to rpm.1k)
+RES_HEAD_CONTACTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
+
+# res_high_po: kit widths, sheet and head resistance from the combined ngspice models
+RES_HIGH_PO = {
+    "device": "res_high_po",
+    "widths": (0.35, 0.69, 1.41, 2.85, 5.73),
+    "sheet_ohm": 325.0,            # sw_sky130_fd_pr__res_high_po_rs
+    "head_ohm_um": 345.8312,       # rhead_ps, one head per device
+    "head_dw": 0.1558,
+    "body_dw": -0.001,
+    "body_dl": 0.247,
+    "tc1": None,                   # read from the kit by the bench
+    "mismatch_pct_um": 2.06,
+}
+
+
+def res_subckt(width):
+    tag = f"{width:.2f}".replace(".", "p")
+    return f"sky130_fd_pr__res_high_po_{tag}"
+
+
+def res_value(width, length):
+    """Typical resistance at the model's nominal temperature, in ohm."""
+    data = RES_HIGH_PO
+    weff = width + data["body_dw"]
+    head = data["head_ohm_um"] / (weff + data["head_dw"])
+    body = data["sheet_ohm"] * (length + data["body_dl"]) / weff
+    return head + body
+
+
+def res_length(width, ohms):
+    """Body length that gives the resistance asked for, on the 5 nm grid."""
+    data = RES_HIGH_PO
+    weff = width + data["body_dw"]
+    head = data["head_ohm_um"] / (weff + data["head_dw"])
+    length = (ohms - head) * weff / data["sheet_ohm"] - data["body_dl"]
+    return snap(length)
+
+
+def snap(value, grid=GRID):
+    return round(round(value / grid) * grid, 4)
