@@ -1,0 +1,170 @@
+"""The wader command line."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import placement as places
+from .tech import KIT, RES_HIGH_PO, KitError, kit_path
+
+# Options whose values may start with '-' as typed (--temp -20,85, --inject -20nA)
+SIGNED_OPTIONS = ("--temp", "--inject")
+NUMBER_START = re.compile(r"^-\.?\d")
+
+NOT_BUILT = {
+    "mirror": "brief:cell:mirror",
+    "ladder": "brief:cell:r2r_core",
+    "sim": "brief:call:sim",
+    "trim": "brief:call:trim",
+    "views": "brief:call:views",
+}
+
+
+class UsageError(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise UsageError(message)
+
+
+def join_signed(argv):
+    """Glue a negative value to its option, which argparse would take for a flag."""
+    joined = []
+    index = 0
+    while index < len(argv):
+        item = argv[index]
+        if item in SIGNED_OPTIONS and index + 1 < len(argv) and NUMBER_START.match(argv[index + 1]):
+            joined.append(f"{item}={argv[index + 1]}")
+            index += 2
+            continue
+        joined.append(item)
+        index += 1
+    return joined
+
+
+def positive_float():
+    def convert(text):
+        try:
+            value = float(text)
+        except ValueError:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+        if value <= 0:
+            raise argparse.ArgumentTypeError(f"{text} must be above zero")
+        return value
+    return convert
+
+
+def whole(least=0):
+    def convert(text):
+        if not re.fullmatch(r"\d+", text) or int(text) < least:
+            raise argparse.ArgumentTypeError(f"'{text}' is not a whole number of at least {least}")
+        return int(text)
+    return convert
+
+
+def build_parser():
+    parser = Parser(prog="wader", description="Matched layout primitives and the trimmed R-2R ladder core")
+    commands = parser.add_subparsers(dest="command", required=True, parser_class=Parser)
+
+    prim = commands.add_parser("prim", help="one layout primitive")
+    kinds = prim.add_subparsers(dest="primitive", required=True, parser_class=Parser)
+
+    array = kinds.add_parser("resarray", help="unit-resistor array")
+    array.add_argument("--dev", required=True, help="res_high_po")
+    array.add_argument("--units", required=True, type=whole(1))
+    array.add_argument("--width", type=positive_float(), default=1.41, help="um, a kit width")
+    array.add_argument("--length", type=positive_float(), help="um; default gives 20 kOhm")
+    array.add_argument("--rows", type=whole(1), default=1)
+    array.add_argument("--groups", help="NAME:COUNT,...; default two halves, msb and lsb")
+    array.add_argument("--centroid", action="store_true", help="common-centroid placement")
+    array.add_argument("--dummies", type=whole(), default=1, help="dummy columns each side")
+    array.add_argument("--dummy-rows", type=whole(), default=0)
+    array.add_argument("--guard", default="none", help="ptap or none")
+    array.add_argument("--kit", default=KIT)
+    array.add_argument("-o", "--out", required=True)
+
+    mirror = kinds.add_parser("mirror", help="current mirror")
+    for option in ("--dev", "--w", "--l", "--ratio", "--pattern", "--dummies", "-o"):
+        mirror.add_argument(option)
+
+    ladder = commands.add_parser("ladder", help="r2r_core")
+    for option in ("--bits", "--r", "--trim-msb", "-o"):
+        ladder.add_argument(option)
+
+    check = commands.add_parser("check", help="sign-off DRC and LVS, then the centroid and guard-ring rules")
+    check.add_argument("build_dir")
+    check.add_argument("--rules", action="store_true", help="only the centroid and guard-ring rules")
+    check.add_argument("--config", default="signoff/r2r.toml")
+
+    sim = commands.add_parser("sim", help="characterisation over corners and samples")
+    sim.add_argument("build_dir")
+    for option in ("--corners", "--temp", "--mc"):
+        sim.add_argument(option)
+
+    trim = commands.add_parser("trim", help="calibration with an injected error")
+    trim.add_argument("build_dir")
+    trim.add_argument("--inject")
+
+    views = commands.add_parser("views", help="symbol, LEF, Verilog-A model and datasheet")
+    views.add_argument("build_dir")
+    return parser
+
+
+def resarray(args):
+    from . import resarray as generator
+
+    kit_path(args.kit)
+    if args.dev != RES_HIGH_PO["device"]:
+        raise UsageError(f"--dev: unknown device '{args.dev}', allowed: {RES_HIGH_PO['device']}")
+    if not any(abs(args.width - width) < 1e-6 for width in RES_HIGH_PO["widths"]):
+        allowed = ", ".join(f"{width:g}" for width in RES_HIGH_PO["widths"])
+        raise UsageError(f"--width: res_high_po has no width {args.width:g} um, allowed: {allowed}")
+    if args.units % 2:
+        raise UsageError(f"--units: {args.units} is odd; the array splits into mirror pairs")
+    groups = places.parse_groups(args.groups, args.units) if args.groups else None
+    out = Path(args.out)
+    generator.generate(out.name, out, args.units, args.width, args.length, args.rows, groups,
+                       args.centroid, args.dummies, args.dummy_rows, args.guard)
+    print(f"wader: wrote {out / out.name}.gds, .spice and .json")
+    return 0
+
+
+def check(args):
+    from .checks import run_rules
+
+    status = 0
+    if not args.rules:
+        # signoff judges DRC and LVS; we pass its verdict through unread
+        command = ["signoff", "run", args.config, "--only", "drc,lvs"]
+        try:
+            status = subprocess.run(command).returncode
+        except FileNotFoundError:
+            print("wader check: signoff is not installed", file=sys.stderr)
+            status = 1
+    ok, lines = run_rules(args.build_dir)
+    print("\n".join(lines))
+    return status or (0 if ok else 1)
+
+
+def main(argv=None):
+    argv = join_signed(sys.argv[1:] if argv is None else list(argv))
+    try:
+        args = build_parser().parse_args(argv)
+        if args.command == "prim" and args.primitive == "resarray":
+            return resarray(args)
+        if args.command == "check":
+            return check(args)
+        call = f"{args.command} {args.primitive}" if args.command == "prim" else args.command
+        key = NOT_BUILT[call.split()[-1]]
+        raise UsageError(f"{call}: not built yet, listed as {key} in signoff/pending")
+    except (UsageError, KitError, places.PlacementError, ValueError) as error:
+        print(f"wader: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,52 @@
+# Wader
+
+Wader draws matched layout primitives for SKY130 (sky130A) in Python with klayout.db, and builds from them a trimmed 12-bit differential R-2R ladder core that runs from 1.2 V. The core is meant for an audio-band DAC in a microcontroller that has no 2.7 V boost rail. Every generator writes the GDS and the SPICE netlist from one placement, so a unit that is placed is a unit that is netlisted.
+
+The first cell through layout and sign-off is the unit-resistor array `ra`. Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
+
+## Set-up
+
+Two commands, from a fresh clone on a machine with the tools below:
+
+```
+make signoff    # build every cell from source and run the sign-off
+make test       # the tests (pytest)
+```
+
+Both install the Python package and its dependencies (klayout, gdstk, numpy, scipy, pytest) from PyPI on first use. CI runs `.ci/run`, which builds the cells, runs `make test`, prints `signoff/pending` and runs `signoff run signoff/r2r.toml` whole.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC in KLayout and Magic, LVS in netgen, extraction, benches over corners and mismatch, planted faults |
+| Magic 8.3, netgen, KLayout | called by `signoff` |
+| ngspice 45 | benches, and the tests that compare a bench with a hand calculation |
+| sky130A under `$PDK_ROOT` | layers, rules, device models |
+
+Sign-off is the machine's `signoff` command, configured in `signoff/r2r.toml`, which includes the locked specification `signoff/r2r.limits.toml`. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this release while `r2r_core` is being built.
+
+## Commands
+
+| Call | Does |
+|---|---|
+| `wader prim resarray --dev res_high_po --units 36 --centroid --guard ptap -o build/ra` | the unit-resistor array, written as `build/ra/ra.gds`, `ra.spice` and `ra.json` (the placement) |
+| `wader check --rules build/ra` | the centroid and guard-ring rules on a built cell |
+| `wader check build/ra` | sign-off DRC and LVS (by `signoff`), then the two rules |
+| `wader prim mirror`, `wader ladder`, `wader sim`, `wader trim`, `wader views` | not built yet; each says so and names its pending row |
+
+Run as `python3 -m wader ...` in a clone, or as `wader ...` after `pip install -e .`.
+
+The resistor array takes `--width` (a kit width: 0.35, 0.69, 1.41, 2.85 or 5.73 um) and `--length` in um. The defaults, 1.41 um by 85.505 um, give a 20 kOhm unit. `--groups NAME:COUNT,...` labels the units (by default two halves, `msb` and `lsb`), `--centroid` places every group in mirror pairs about the array's centre, `--dummies N` adds N dummy columns on each side, `--dummy-rows N` dummy rows, and `--rows` is 1 or 2. Bad input gets a one-line error that names the option, and nothing is written.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `wader/` | tech data, device drawing, placement, primitives, own checks, command line |
+| `benches/` | ngspice testbenches and studies |
+| `signoff/` | `r2r.toml`, the copy of the locked limits, and `pending` |
+| `tests/` | pytest; `tests/cases` holds inputs we write, `tests/fixtures` files from elsewhere, `tests/faults` the planted faults |
+| `doc/` | design notes and the design review table |
+
+The generators need no package that PyPI does not serve.
