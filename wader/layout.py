@@ -4,7 +4,8 @@ import klayout.db as kdb
 
 from .tech import DBU, LAYERS
 
-UNIT_PROPERTY = "wader_unit"
+# GDS stores property names as numbers, so the unit name sits under attribute 1
+UNIT_PROPERTY = 1
 
 
 class Drawing:

@@ -117,8 +117,12 @@ RES_HIGH_PO = {
     "head_dw": 0.1558,
     "body_dw": -0.001,
     "body_dl": 0.247,
-    "tc1": None,                   # read from the kit by the bench
     "mismatch_pct_um": 2.06,
+    "body_tc1": 0.514e-3,          # tc1sky130_fd_pr__res_generic_pobody, 1/K
+    "body_tc2": 0.122e-5,          # tc2sky130_fd_pr__res_generic_pobody, 1/K2
+    "body_tnom": 30.0,             # degC, for the body alone
+    "narrow_w": 0.69,              # below this width the body narrows further
+    "narrow_dw": 0.0672,           # per um of width under narrow_w
 }
 
 
@@ -127,22 +131,14 @@ def res_subckt(width):
     return f"sky130_fd_pr__res_high_po_{tag}"
 
 
-def res_value(width, length):
-    """Typical resistance at the model's nominal temperature, in ohm."""
-    data = RES_HIGH_PO
-    weff = width + data["body_dw"]
-    head = data["head_ohm_um"] / (weff + data["head_dw"])
-    body = data["sheet_ohm"] * (length + data["body_dl"]) / weff
-    return head + body
-
-
-def res_length(width, ohms):
+def res_length(width, ohms, temp_c=30.0):
     """Body length that gives the resistance asked for, on the 5 nm grid."""
-    data = RES_HIGH_PO
-    weff = width + data["body_dw"]
-    head = data["head_ohm_um"] / (weff + data["head_dw"])
-    length = (ohms - head) * weff / data["sheet_ohm"] - data["body_dl"]
-    return snap(length)
+    from .hand import unit_resistance
+
+    # resistance is linear in the drawn length
+    offset = unit_resistance(width, 0.0, temp_c)
+    slope = unit_resistance(width, 1.0, temp_c) - offset
+    return snap((ohms - offset) / slope)
 
 
 def snap(value, grid=GRID):
