@@ -10,13 +10,25 @@ $(STAMP): pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	mkdir -p build && touch $@
 
-cells: build/ra/ra.gds
+RESARRAY := $(PYTHON) -m wader prim resarray --dev res_high_po
+
+cells: build/ra/ra.gds build/ra_rows/ra_rows.gds build/ra_narrow/ra_narrow.gds build/ra_wide/ra_wide.gds
 
 build/ra/ra.gds: $(STAMP) $(SOURCES)
-	$(PYTHON) -m wader prim resarray --dev res_high_po --units 36 --centroid --guard ptap -o build/ra
+	$(RESARRAY) --units 36 --centroid --guard ptap -o build/ra
+
+# variants that keep the other widths and the two-row wiring clean
+build/ra_rows/ra_rows.gds: $(STAMP) $(SOURCES)
+	$(RESARRAY) --units 8 --rows 2 --dummy-rows 1 --centroid --guard ptap -o build/ra_rows
+
+build/ra_narrow/ra_narrow.gds: $(STAMP) $(SOURCES)
+	$(RESARRAY) --units 4 --width 0.35 --length 10 --centroid --guard ptap -o build/ra_narrow
+
+build/ra_wide/ra_wide.gds: $(STAMP) $(SOURCES)
+	$(RESARRAY) --units 4 --width 5.73 --length 10 --centroid --guard ptap -o build/ra_wide
 
 rules: cells
-	$(PYTHON) -m wader check --rules build/ra
+	for cell in ra ra_rows ra_narrow ra_wide; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
 
 signoff: cells
 	signoff run signoff/r2r.toml

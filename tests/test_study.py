@@ -34,7 +34,7 @@ def test_offset_moves_code_1365_by_two_over_r():
 
 @pytest.mark.parametrize("arguments", [
     dict(codes=[4096]), dict(codes=[-1]), dict(codes=[0.5]), dict(codes=[]), dict(codes="garbled"),
-    dict(codes=[0], vos=float("nan")), dict(codes=[0], rw=-1.0),
+    dict(codes=[0], vos=float("nan")), dict(codes=[0], rw=-1.0), dict(codes=[0], rw=1e-6),
 ])
 def test_solve_refuses_bad_input(arguments):
     with pytest.raises(ValueError):

@@ -26,6 +26,13 @@ def main():
         print(f"carry_shift_lsb_2048_vos{label} = {shift[-1]:.4f}")
         print(f"inl_lsb_2vos_over_r_vos{label} = {-2 * vos / model.R / lsb:.4f}")
 
+        # The conductance at iout is not a sum over bits, so a sweep of
+        # weights taken at an offset misses its shape.
+        swept = model.sweep(currents[0], model.weights_from_zero(currents))
+        print(f"sweep_inl_lsb_vos{label} = {model.worst(model.inl(swept)):.4f}")
+        print(f"sweep_inl_lsb_code1365_vos{label} = {model.inl(swept)[1365]:.4f}")
+        print(f"sweep_carry_error_lsb_vos{label} = {model.worst(model.carry_error(currents, swept)):.4f}")
+
     # Conductance at iout, in units of 1/R
     probe = 1e-3
     for code in (0, 1365, 2047, 2048, 4095):

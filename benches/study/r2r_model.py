@@ -35,6 +35,11 @@ def solve(codes, vos=0.0, rw=0.0, bits=BITS, r=R, codes_b=None, ta=False, tb=Fal
     if rw < 0 or not np.isfinite(rw) or not np.isfinite(vos):
         raise StudyError(f"rw, vos: {rw!r}, {vos!r} are not usable")
 
+    # A trunk below 1 mOhm swamps the ladder conductances and the solve loses
+    # its digits, so we refuse it. Pass 0 for ideal trunks.
+    if 0 < rw < 1e-3:
+        raise StudyError(f"rw: {rw!r} Ohm is below 1 mOhm, use 0")
+
     # Nodes 0 to 3 are held (vrefp, vrefm, the iout and vcm sources). Without
     # trunk resistance the ladders end on the sources themselves.
     count = len(codes)

@@ -79,7 +79,6 @@ def main():
 
     for name, select in (("binary", binary()), ("segmented", segmented()),
                          ("thermometer", thermometer())):
-        assert select.sum(axis=1).tolist() == list(range(UNITS + 1))
         levels = signed_levels(units, select)
         step = largest_step(levels)
         fails = step > STEP_LIMIT

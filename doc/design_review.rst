@@ -1,0 +1,313 @@
+Design review
+=============
+
+The Wader architecture has been reviewed twice by working concrete failing
+cases through it. Rows 1 to 8 come from the first review and rows 9 to 11 from
+the three cases of the second. Nothing of ``r2r_core`` is built yet (no switch
+pair, trim DAC, ladder generator, linearity, step or injection bench), so every
+row points at a bench that does not exist yet and at its open item on the
+pending list. The only runs so far are the behavioural studies described after
+the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 8 35 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Trimmed and untrimmed legs had different switch drops (5.9 mV against
+       0.36 mV at ss, -20 °C). Branch 8 came out 137 nA short, and
+       calibration grew that to 763 nA at the MSB against a trim reach of
+       ±126 nA, so dnl, inl, both yield rows and both injection rows fail at
+       ss and tt.
+     - blocker
+     - Every one of the 13 legs runs at one current density, built from one
+       unit switch finger in parallel or in series stacks. The common drop is
+       about 1 mV at ss, -20 °C.
+     - Nominal calibration at ss_cold on the schematic with no trim code at
+       the end of its range, and the linearity bench at every corner. Not
+       built yet: ``brief:cell:switch_pair``, ``study:switch_drop``,
+       ``r2r:spec:dnl``, ``r2r:spec:inl``.
+   * - 2
+     - With equal-density switches (about 16,000 µm of PMOS) the area adds up
+       to 53,000 to 60,000 µm² at a loose pitch.
+     - major
+     - Switches at the densest contacted pitch and dummy columns instead of
+       full dummy rows, for a budget of 47,000 µm². If area and DNL yield
+       still conflict, three recorded attempts decide and no limit is eased.
+     - Area row from the first full generation. Not built yet:
+       ``r2r:spec:area``.
+   * - 3
+     - CI time. About 98 operating points per sample at 2,500 to 6,500
+       devices gives 37 to 135 s per sample, and 240 samples take 19 to
+       68 min on 8 cores.
+     - major
+     - At most 2,500 extracted MOSFETs (wide fingers) and at most 45
+       operating points per sample (one reference per branch, untrimmed
+       weights from the trim-0 runs, carry checks only in nominal runs).
+     - One extracted linearity sample timed at ss_cold before the sample
+       count is fixed. Not run yet: ``study:linearity_time``.
+   * - 4
+     - trim_current measured on a shared vdd includes the leakage of lvt
+       drivers (133 nA/µm off pfet_01v8_lvt at ff, 85 °C).
+     - major
+     - Drivers and trim logic use nfet_01v8 and pfet_01v8. The trim DACs and
+       their bias get their own supply pin (vdd_trim), and the row measures
+       vdd_trim and ibias.
+     - trim_current at ff_hot with the code that turns off the most driver
+       PMOS. Not built yet: ``r2r:spec:trim_current``.
+   * - 5
+     - The 1.9 R fault fails inl only in legs 6 and up, and a trimmed leg
+       absorbs it.
+     - minor
+     - The fault is placed in the bit-7 leg of ladder A (INL about 2 LSB).
+     - A ``[[fault]]`` entry that must fail spec:inl. Not built yet:
+       ``brief:fault:leg_1p9r``.
+   * - 6
+     - The random trim need was under-counted. Three sigma at the MSB plus
+       the 20 nA test current is about 99 nA.
+     - major
+     - Trim unit of 2.2 nA (0.2 LSB), sign and 6 bits, reach ±139 nA. Row 10
+       shows that this unit is too large for the step limit under mismatch.
+     - trim_range at every corner. Not built yet: ``r2r:spec:trim_range``.
+   * - 7
+     - ``--temp -20,85`` and ``--inject -20nA`` fail in argparse as typed.
+     - minor
+     - A value that starts with '-' is joined to its option before parsing.
+     - A pytest case that parses each typed call exactly. Not built yet:
+       ``brief:call:sim``, ``brief:call:trim``.
+   * - 8
+     - Taken as raw codes, the adjacent codes of a sign-magnitude trim put
+       +63 next to -0, a step of 11.5 LSB.
+     - minor
+     - The step is measured over the signed values -63 to +63, with both
+       zeros measured.
+     - The step bench prints the -1, ±0 and +1 steps. Not built yet:
+       ``r2r:spec:trim_step``. The case 2 study below orders its codes this
+       way.
+   * - 9
+     - An amplifier offset between iout and vcm bends the INL, because the
+       conductance at iout depends on the code. At 1 mV the end-point INL is
+       9.1 LSB at code 1365. Calibration cannot see it, and every bench holds
+       both nodes at exactly 0.6 V, so no row sees it either.
+     - major
+     - Holds. Not built yet. The pin table and the datasheet of r2r_core
+       must require \|V(iout) - V(vcm)\| ≤ 50 µV of the amplifier. The
+       linearity bench keeps its weights at zero offset and adds codes 0,
+       1365, 2730 and 4095 at transistor level with +50 µV and -50 µV
+       between its iout and vcm sources. The end-point INL of those codes
+       must meet the inl limit.
+     - Behavioural study, case 1 below. Not built yet:
+       ``study:iout_offset``, ``r2r:spec:inl``.
+   * - 10
+     - trim_step is held without mismatch, while the 8 % binary-weighted
+       units exceed 0.25 LSB in 71 % of trim DACs, and none of 1,250 chips
+       has all eight DACs inside the limit. Thermometer switching alone still
+       fails 5.7 % of DACs.
+     - blocker
+     - Holds, worse than stated. Not built yet. The trim DAC must switch
+       its units in thermometer order with a unit of at most 0.188 LSB at
+       the worst corner, and trim_step must be held over the 40 mismatch
+       samples at the six corners.
+     - Behavioural study, case 2 below. Not built yet:
+       ``study:trim_step_mismatch``, ``r2r:spec:trim_step``,
+       ``brief:fault:trim_lsb_doubled``.
+   * - 11
+     - Branch weights measured from code 0 read the iout and vcm trunk
+       resistance as extra weight. At 1 Ω in total the sweep's step at the
+       2047 to 2048 carry is wrong by 0.55 LSB, while the real step does not
+       move.
+     - blocker
+     - Holds. Not built yet. The linearity bench must take bits 0 to 10 as
+       changes from code 2048 and the MSB as I(2048) - I(0), and the iout
+       plus vcm trunks must stay within 1 Ω in total after extraction.
+     - Behavioural study, case 3 below. Not built yet:
+       ``study:trunk_weights``, ``r2r:spec:carry_agreement``,
+       ``r2r:spec:dnl``.
+
+Studies of the second review
+----------------------------
+
+Because the ladder core is not built, the three cases were run on a
+behavioural model of the two ladders of the Wader architecture (section "The
+block"). Each ladder has R = 20 kΩ ideal resistors, 12 legs of 2R and a 2R
+termination to vcm, and every leg is switched ideally to iout or vcm. Ladder A
+is fed from 1.05 V, and ladder B from 0.15 V with the complement code. The
+Python model (``benches/study/r2r_model.py``) solves the node equations for
+all 4096 codes, and two ngspice decks repeat some of its points with ideal
+switches. All elements are ideal, so no process or temperature corner applies.
+Switch resistance, the trim DACs and any mismatch are left out of cases 1 and
+3. Each run prints its figures as ``name = number`` and was run once from the
+project root with ngspice 45 and numpy 2.4.
+
+Case 1: amplifier offset
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With iout held at 0.6 V + Vos and vcm at 0.6 V, the output moves by Vos times
+the conductance that both ladders present at iout. That conductance is 1.33/R
+at both end codes and at the 2047 to 2048 carry, and 3.33/R at code 1365
+(010101010101), so the end-point INL error at code 1365 is 2 Vos / R. The
+calibration of the Wader architecture compares branch k with the lower
+branches plus the termination, and those two states differ in conductance by
+less than 1e-12/R, so calibration cannot remove the error.
+
+Commands: ``python3 benches/study/iout_offset.py`` and
+``ngspice -b benches/study/iout_offset.cir`` (codes 0, 1365 and 4095 only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Python solve
+     - ngspice
+   * - conductance at iout, codes 0 and 4095
+     - 1.3328/R
+     - 1.33284/R
+   * - conductance at iout, code 1365
+     - 3.3331/R
+     - 3.33308/R
+   * - worst end-point INL, Vos = 0
+     - 0.0000 LSB
+     -
+   * - worst end-point INL, Vos = 50 µV (code 1365)
+     - -0.4552 LSB
+     -
+   * - worst end-point INL, Vos = 1 mV (code 1365)
+     - -9.1033 LSB
+     - -9.1032 LSB
+   * - 2 Vos / R at 1 mV, for comparison
+     - -9.1022 LSB
+     -
+   * - worst DNL, Vos = 1 mV (code 0 to 1)
+     - -1.5148 LSB
+     -
+   * - change of the 2047 to 2048 carry step, Vos = 1 mV
+     - 0.0000 LSB
+     -
+   * - change of the worst carry step (1 to 2), Vos = 50 µV and 1 mV
+     - -0.0378 and -0.7563 LSB
+     -
+   * - INL of a sweep of weights taken at Vos = 50 µV
+     - -0.9950 LSB
+     -
+
+The case holds as stated. A 50 µV limit still takes 0.46 LSB of the 1 LSB INL
+limit. The offset cannot simply be applied to the weight measurement, because
+the conductance at iout is not a sum of per-bit terms. Weights taken at 50 µV
+give a sweep whose INL is -0.9950 LSB against the true -0.4552 LSB, and whose
+carry error reaches 1.3150 LSB at the 2047 to 2048 carry. That is why the
+offset is checked on single codes at transistor level (codes 682, 1365, 2730
+and 3413 share the largest conductance).
+
+The amplifier of a later release will need offset trimming. Feedforward opamp
+for Pipeline A/D converters & Audio drivers and 16 bit R-2R Digital-to-Analog
+Converter for Audio applications (section 4.5, Offset compensation) finds
+0.707 mV of random offset in its amplifier and trims it for the same reason.
+
+Case 2: trim step under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each trim DAC has 63 unit sources of 0.2 LSB (2.2 nA against an output LSB of
+11 nA) with 8 % sigma per unit, and a sign bit. We drew 10,000 DACs with
+numpy ``default_rng(1)``, ordered each one's levels from -63 to +63 with both
+zeros, and took its largest step between adjacent codes. The same units were
+wired three ways: binary weighted (1, 2, 4, 8, 16 and 32 units), segmented
+(the upper 3 bits as seven thermometer segments of 8 units, the lower 3 bits
+binary) and fully thermometer. A chip is 8 consecutive DACs (1,250 chips).
+The PMOS mirror of the positive side is taken as exact, and the spread of the
+unit over corners is not included.
+
+Command: ``python3 benches/study/trim_step_mc.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - binary
+     - segmented
+     - thermometer
+   * - share of DACs with a step above 0.25 LSB
+     - 0.7123
+     - 0.6677
+     - 0.0565
+   * - share of non-monotonic DACs
+     - 0.0657
+     - 0.0026
+     - 0.0000
+   * - median of the largest step
+     - 0.2780 LSB
+     - 0.2667 LSB
+     - 0.2367 LSB
+   * - largest step of all DACs
+     - 0.6315 LSB
+     - 0.4649 LSB
+     - 0.2806 LSB
+   * - share of chips with all 8 DACs inside the limit
+     - 0.0000
+     - 0.0000
+     - 0.6312
+
+The run also prints hand figures. The 31 to 32 carry of the binary DAC alone
+fails in 0.3469 of DACs (a step sigma of 0.127 LSB around 0.2 LSB), which is the
+"one DAC in three" of the case. The Monte Carlo is worse because every other
+carry and every single unit can fail too. For the thermometer DAC, one of 63
+units above 1.25 times nominal gives 0.0545 per DAC and 0.6387 per chip, close
+to the Monte Carlo.
+
+The case holds, and the suggested thermometer order is needed but not
+enough. At 8 % the largest thermometer unit that keeps 99 % of chips inside
+the limit is 0.188 LSB (a hand figure of the same run). The trim_range limit
+of 8 LSB over 63 units needs at least 0.127 LSB, so the unit must stay between
+those two values over every corner and the bias spread, where the Wader
+architecture (section "Trim bias") allows 0.14 to 0.25 LSB. The thermometer
+decoders of the eight DACs are not in the area budget yet.
+
+Case 3: shared iout and vcm wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A series resistance Rw, split evenly, was placed between the ideal 0.6 V
+sources and the ladders' iout and vcm nodes. Weights were taken in two ways,
+from code 0 (each single-bit code against code 0) and from midscale (bits 0
+to 10 as changes from code 2048, the MSB as I(2048) - I(0)). The behavioural
+sweep of each set of weights was compared with the direct solve at every
+major carry. The worst carry error is at 2047 to 2048 in every run.
+
+Commands: ``python3 benches/study/shared_wiring.py`` and
+``ngspice -b benches/study/shared_wiring.cir`` (Rw = 1 Ω, the 2047 to 2048
+carry only).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rw in total
+     - carry error, weights from code 0
+     - carry error, weights from midscale
+     - worst \|INL\| of the direct solve
+     - worst DNL of the direct solve
+   * - 0.2 Ω
+     - -0.1106 LSB
+     - 0.0078 LSB
+     - 0.0332 LSB
+     - 0.0068 LSB
+   * - 1 Ω
+     - -0.5528 LSB (ngspice -0.5528)
+     - 0.0389 LSB (ngspice 0.0389)
+     - 0.1662 LSB
+     - 0.0341 LSB
+   * - 2 Ω
+     - -1.1054 LSB
+     - 0.0779 LSB
+     - 0.3324 LSB
+     - 0.0681 LSB
+
+The case holds. With weights from code 0, carry_agreement (0.1 LSB) fails
+above about 0.18 Ω. Weights from midscale keep the carry error at 0.078 LSB
+even at 2 Ω. The trunks also bend the real transfer curve, by 0.17 LSB of INL
+per ohm, which no change of measurement removes. A 2 Ω budget would spend a
+third of the INL limit, so we keep the trunks within 1 Ω in total on wide
+upper metal. A met2 trunk of 250 µm by 5 µm is about 6 Ω, which at the same
+slope would give about 1 LSB of INL from the wiring alone.

@@ -2,7 +2,7 @@
 
 Wader draws matched layout primitives for SKY130 (sky130A) in Python with klayout.db, and builds from them a trimmed 12-bit differential R-2R ladder core that runs from 1.2 V. The core is meant for an audio-band DAC in a microcontroller that has no 2.7 V boost rail. Every generator writes the GDS and the SPICE netlist from one placement, so a unit that is placed is a unit that is netlisted.
 
-The first cell through layout and sign-off is the unit-resistor array `ra`. Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
+The first cell through layout and sign-off is the unit-resistor array `ra` (36 units of 20 kOhm). Three small variants (`ra_rows`, `ra_narrow`, `ra_wide`) keep the two-row wiring and the narrowest and widest kit widths clean in the same run. Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
 
 ## Set-up
 
