@@ -30,8 +30,7 @@ the table.
        about 1 mV at ss, -20 °C.
      - Nominal calibration at ss_cold on the schematic with no trim code at
        the end of its range, and the linearity bench at every corner. Not
-       built yet: ``brief:cell:switch_pair``, ``study:switch_drop``,
-       ``r2r:spec:dnl``, ``r2r:spec:inl``.
+       built yet: ``brief:cell:switch_pair``, ``r2r:spec:dnl``, ``r2r:spec:inl``.
    * - 2
      - With equal-density switches (about 16,000 µm of PMOS) the area adds up
        to 53,000 to 60,000 µm² at a loose pitch.
@@ -50,7 +49,7 @@ the table.
        operating points per sample (one reference per branch, untrimmed
        weights from the trim-0 runs, carry checks only in nominal runs).
      - One extracted linearity sample timed at ss_cold before the sample
-       count is fixed. Not run yet: ``study:linearity_time``.
+       count is fixed. Not run yet: ``r2r:spec:dnl_yield``.
    * - 4
      - trim_current measured on a shared vdd includes the leakage of lvt
        drivers (133 nA/µm off pfet_01v8_lvt at ff, 85 °C).
@@ -78,8 +77,10 @@ the table.
      - ``--temp -20,85`` and ``--inject -20nA`` fail in argparse as typed.
      - minor
      - A value that starts with '-' is joined to its option before parsing.
-     - A pytest case that parses each typed call exactly. Not built yet:
-       ``brief:call:sim``, ``brief:call:trim``.
+     - ``tests/test_cli.py`` parses each typed call exactly, including
+       ``--temp -20,85`` and ``--inject -20nA``. The sim and trim calls
+       behind them are not built yet: ``brief:call:sim``,
+       ``brief:call:trim``.
    * - 8
      - Taken as raw codes, the adjacent codes of a sign-magnitude trim put
        +63 next to -0, a step of 11.5 LSB.
@@ -102,7 +103,7 @@ the table.
        between its iout and vcm sources. The end-point INL of those codes
        must meet the inl limit.
      - Behavioural study, case 1 below. Not built yet:
-       ``study:iout_offset``, ``r2r:spec:inl``.
+       ``r2r:spec:inl``.
    * - 10
      - trim_step is held without mismatch, while the 8 % binary-weighted
        units exceed 0.25 LSB in 71 % of trim DACs, and none of 1,250 chips
@@ -114,7 +115,7 @@ the table.
        the worst corner, and trim_step must be held over the 40 mismatch
        samples at the six corners.
      - Behavioural study, case 2 below. Not built yet:
-       ``study:trim_step_mismatch``, ``r2r:spec:trim_step``,
+       ``r2r:spec:trim_step``,
        ``brief:fault:trim_lsb_doubled``.
    * - 11
      - Branch weights measured from code 0 read the iout and vcm trunk
@@ -126,7 +127,7 @@ the table.
        changes from code 2048 and the MSB as I(2048) - I(0), and the iout
        plus vcm trunks must stay within 1 Ω in total after extraction.
      - Behavioural study, case 3 below. Not built yet:
-       ``study:trunk_weights``, ``r2r:spec:carry_agreement``,
+       ``r2r:spec:carry_agreement``,
        ``r2r:spec:dnl``.
 
 Studies of the second review

@@ -1,0 +1,94 @@
+Unit-resistor array
+===================
+
+The array is the resistor part of the ladder core. Every unit is one
+``sky130_fd_pr__res_high_po`` strip with a slotted contact head at each end, and
+all units of an array are the same strip, so they match by construction. The
+default unit is 1.41 µm wide with a 85.505 µm body, which gives 20 kΩ at the
+models' nominal temperature of 30 °C. The poly_res marker covers exactly the
+body, so Magic extracts the drawn length (``sky130_fd_pr__res_high_po_1p41``,
+``l=85.505``).
+
+Placement
+---------
+
+A placement is a grid of units with a group label on each. With
+``--centroid`` the grid is cut into pairs of slots that mirror each other
+through the centre, and every group takes whole pairs, so every group has its
+centroid at the array's centre. The pairs are dealt out along a serpentine walk
+so that each group keeps close to its share, which interleaves the groups. Two
+groups of two in one row come out as ABBA. The default call splits the units
+into two equal groups, ``msb`` and ``lsb``, which is the comparison the
+calibration makes (one branch against the sum of the lower ones).
+
+Dummy columns (``--dummies``) and dummy rows (``--dummy-rows``) surround the
+active units. A dummy is a full unit with both heads strapped in met1 to the
+guard ring, so it sits at vss. The same placement object writes the GDS, the
+SPICE netlist and ``NAME.json``, which our own rules read back.
+
+Wiring and ring
+---------------
+
+Each head is brought out by a straight met2 stub, over the ring, to a met2 pin
+named after the unit and the end (``msb3_a`` at the top, ``msb3_b`` at the
+bottom). With two rows, the upper row leaves upwards and the lower row
+downwards, and the far head of a unit runs on a second track over its own body.
+The channel router will replace the stubs in the ladder core. The array sits in
+a closed ptap ring 1 µm outside the rpm layer, and the ring is the ``vss`` pin
+and the body terminal of every unit.
+
+Own rules
+---------
+
+Extraction cannot see either of these, so ``wader check --rules`` runs them on
+the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Passes when
+     - Fails on
+   * - centroid
+     - every group's centroid lies within 0.05 µm of the centroid of all
+       active units, and every unit of the placement is in the GDS once
+     - one msb unit swapped with the edge dummy (0.944 µm off in the 36-unit
+       array)
+   * - guard ring
+     - every resistor body lies inside a closed tap ring under psdm, with
+       contacts
+     - the ring deleted from the GDS
+
+Unit resistance
+---------------
+
+``benches/ra_unit.sp`` drives the 18 msb units in series and the 18 lsb units
+in series with 1 µA each and prints the mean unit resistance. The figures
+below come from ``signoff sim signoff/r2r.toml ra_unit --corner CORNER`` on the
+extracted array. The spec corners only move the transistors, so the spread is
+the body's temperature coefficient (0.514e-3/K) and the poly width shift of the
+process corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unit resistance
+   * - tt, 27 °C
+     - 19,970 Ω
+   * - tt, -20 °C
+     - 19,553 Ω
+   * - tt, 85 °C
+     - 20,633 Ω
+   * - ss, -20 °C
+     - 19,401 Ω
+   * - ss, 85 °C
+     - 20,473 Ω
+   * - ff, -20 °C
+     - 19,706 Ω
+   * - ff, 85 °C
+     - 20,795 Ω
+
+At tt the hand calculation of ``wader.hand`` gives the same 19,970.28 Ω at
+27 °C and 20,632.73 Ω at 85 °C, and ``tests/test_ra_bench.py`` holds ngspice
+to it within 0.5 %. Mismatch was not simulated in these runs.
