@@ -1,12 +1,14 @@
 """Measures of the behavioural studies in benches/study."""
 
 import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 STUDY = Path(__file__).resolve().parents[1] / "benches" / "study"
+sys.path.insert(0, str(STUDY))
 
 
 def load(name):

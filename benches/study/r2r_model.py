@@ -87,7 +87,7 @@ def solve(codes, vos=0.0, rw=0.0, bits=BITS, r=R, codes_b=None, ta=False, tb=Fal
     return -np.einsum("cn,cn->c", g[:, 2, :], volts)
 
 
-def _levels(values):
+def checked_levels(values):
     values = np.asarray(values, dtype=float)
     if values.ndim < 1 or values.shape[-1] < 2:
         raise StudyError("levels: need at least two codes")
@@ -97,7 +97,7 @@ def _levels(values):
 
 
 def lsb(currents):
-    currents = _levels(currents)
+    currents = checked_levels(currents)
     span = (currents[..., -1] - currents[..., 0]) / (currents.shape[-1] - 1)
     if np.any(span == 0):
         raise StudyError("levels: end points are equal, no LSB")
@@ -106,14 +106,14 @@ def lsb(currents):
 
 def inl(currents):
     """End-point INL of every code, in LSB."""
-    currents = _levels(currents)
+    currents = checked_levels(currents)
     step = lsb(currents)[..., None]
     line = currents[..., :1] + step * np.arange(currents.shape[-1])
     return (currents - line) / step
 
 
 def dnl(currents):
-    currents = _levels(currents)
+    currents = checked_levels(currents)
     return np.diff(currents, axis=-1) / lsb(currents)[..., None] - 1
 
 
@@ -127,20 +127,20 @@ def worst(values):
 
 def carry_steps(currents, bits=BITS):
     """Steps 2^k - 1 to 2^k for k = 1 .. bits-1."""
-    currents = _levels(currents)
+    currents = checked_levels(currents)
     if currents.shape[-1] != 1 << bits:
         raise StudyError(f"levels: {currents.shape[-1]} codes, expected {1 << bits}")
     return np.array([currents[(1 << k)] - currents[(1 << k) - 1] for k in range(1, bits)])
 
 
 def weights_from_zero(currents, bits=BITS):
-    currents = _levels(currents)
+    currents = checked_levels(currents)
     return np.array([currents[1 << k] - currents[0] for k in range(bits)])
 
 
 def weights_from_midscale(currents, bits=BITS):
     """Bits below the MSB as changes from midscale, the MSB as I(mid) - I(0)."""
-    currents = _levels(currents)
+    currents = checked_levels(currents)
     mid = 1 << (bits - 1)
     lower = [currents[mid + (1 << k)] - currents[mid] for k in range(bits - 1)]
     return np.array(lower + [currents[mid] - currents[0]])

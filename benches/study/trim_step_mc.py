@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from r2r_model import StudyError, checked_levels
+
 MAGNITUDE_BITS = 6
 UNITS = (1 << MAGNITUDE_BITS) - 1
 UNIT_LSB = 0.2          # 2.2 nA against the 11 nA output LSB
@@ -14,26 +16,13 @@ PER_CHIP = 8
 SEED = 1
 
 
-class StudyError(ValueError):
-    pass
-
-
-def _levels(levels):
-    levels = np.asarray(levels, dtype=float)
-    if levels.ndim < 1 or levels.shape[-1] < 2:
-        raise StudyError("levels: need at least two codes")
-    if not np.all(np.isfinite(levels)):
-        raise StudyError("levels: not every value is a finite number")
-    return levels
-
-
 def largest_step(levels):
     """Largest |step| between adjacent codes, one figure per DAC."""
-    return np.abs(np.diff(_levels(levels), axis=-1)).max(axis=-1)
+    return np.abs(np.diff(checked_levels(levels), axis=-1)).max(axis=-1)
 
 
 def monotonic(levels):
-    return (np.diff(_levels(levels), axis=-1) >= 0).all(axis=-1)
+    return (np.diff(checked_levels(levels), axis=-1) >= 0).all(axis=-1)
 
 
 # Unit selection per magnitude
