@@ -1,13 +1,13 @@
 Design review
 =============
 
-The Wader architecture has been reviewed twice by working concrete failing
-cases through it. Rows 1 to 8 come from the first review and rows 9 to 11 from
-the three cases of the second. Nothing of ``r2r_core`` is built yet (no switch
+Two rounds of plan review worked concrete failing cases through the Wader
+architecture. Rows 1 to 8 come from the first round. Rows 9 to 11 are the three
+cases of the second round, which were found by reading the plan and are run
+here as behavioural studies. Nothing of ``r2r_core`` is built yet (no switch
 pair, trim DAC, ladder generator, linearity, step or injection bench), so every
-row points at a bench that does not exist yet and at its open item on the
-pending list. The only runs so far are the behavioural studies described after
-the table.
+row but row 7 points at a bench that does not exist yet and at its open item on
+the pending list.
 
 .. list-table::
    :header-rows: 1
