@@ -92,3 +92,16 @@ process corner.
 At tt the hand calculation of ``wader.hand`` gives the same 19,970.28 Ω at
 27 °C and 20,632.73 Ω at 85 °C, and ``tests/test_ra_bench.py`` holds ngspice
 to it within 0.5 %. Mismatch was not simulated in these runs.
+
+Mismatch
+--------
+
+The kit's mismatch model gives the body 2.06 %·µm / √(W·L) and the head 6.3 %·√µm
+/ √W. For the default unit that is 37.1 Ω on the body and 11.1 Ω on the head,
+so one unit has σ(ΔR/R) = 0.194 %, inside the 0.2 % budget of the ladder. The
+msb half against the lsb half (18 units each) should then differ by
+0.194 % · √(2/18) = 0.065 % (one sigma). ``signoff sim signoff/r2r.toml ra_unit
+--corner tt_room --samples 40`` gives 0.0735 % for ``match_pct`` and 5.6 Ω for
+the spread of the mean unit (hand: 6.5 Ω). With 40 samples a sigma is only
+known to about 11 %, so both agree with the hand figures. The stretch row
+``ra_match`` prints this figure in every sign-off run.
