@@ -1,0 +1,46 @@
+import pytest
+
+from wader import placement as places
+
+
+def row(placement, index=0):
+    return [unit.group for unit in placement.units if unit.row == index]
+
+
+def test_two_pairs_in_one_row_make_abba():
+    built = places.build(1, 4, {"a": 2, "b": 2}, centroid=True, dummy_cols=1)
+    assert row(built) == ["dummy", "a", "b", "b", "a", "dummy"]
+
+
+def test_every_group_takes_mirror_pairs():
+    built = places.build(2, 6, {"a": 4, "b": 4, "c": 4}, centroid=True)
+    slots = {(unit.row, unit.col): unit.group for unit in built.units}
+    for (r, c), group in slots.items():
+        assert slots[(1 - r, 5 - c)] == group
+
+
+def test_odd_grid_gives_the_centre_to_the_odd_group():
+    built = places.build(1, 5, {"a": 2, "b": 3}, centroid=True)
+    assert row(built)[2] == "b"
+
+
+def test_odd_groups_are_refused_in_an_even_grid():
+    with pytest.raises(places.PlacementError, match="--centroid"):
+        places.build(1, 6, {"a": 3, "b": 3}, centroid=True)
+
+
+def test_clustered_keeps_groups_together():
+    assert row(places.build(1, 4, {"a": 2, "b": 2}, centroid=False)) == ["a", "a", "b", "b"]
+
+
+@pytest.mark.parametrize("text", ["msb:18,lsb", "msb:18,msb:18", "dummy:18,lsb:18", "msb:0,lsb:36", "m-b:18,lsb:18", "msb:18,lsb:17"])
+def test_bad_groups_are_refused(text):
+    with pytest.raises(places.PlacementError, match="--groups"):
+        places.parse_groups(text, 36)
+
+
+def test_placement_round_trips_through_json():
+    built = places.build(1, 4, {"a": 2, "b": 2}, centroid=True, dummy_cols=1)
+    again = places.Placement.from_json(built.to_json())
+    assert [(unit.name, unit.group, unit.row, unit.col) for unit in again.units] == \
+        [(unit.name, unit.group, unit.row, unit.col) for unit in built.units]
