@@ -120,11 +120,6 @@ def resarray(args):
     kit_path(args.kit)
     if args.dev != RES_HIGH_PO["device"]:
         raise UsageError(f"--dev: unknown device '{args.dev}', allowed: {RES_HIGH_PO['device']}")
-    if not any(abs(args.width - width) < 1e-6 for width in RES_HIGH_PO["widths"]):
-        allowed = ", ".join(f"{width:g}" for width in RES_HIGH_PO["widths"])
-        raise UsageError(f"--width: res_high_po has no width {args.width:g} um, allowed: {allowed}")
-    if args.units % 2:
-        raise UsageError(f"--units: {args.units} is odd; the array splits into mirror pairs")
     groups = places.parse_groups(args.groups, args.units) if args.groups else None
     out = Path(args.out)
     generator.generate(out.name, out, args.units, args.width, args.length, args.rows, groups,

@@ -7,7 +7,7 @@ import klayout.db as kdb
 from . import placement as places
 from .devices import HEAD, precision_implants, res_high_po, tap_ring
 from .layout import Drawing, on_grid
-from .tech import RES_HIGH_PO, RULES as R, res_length, res_subckt
+from .tech import RULES as R, res_length, res_subckt
 
 DEFAULT_WIDTH = 1.41
 DEFAULT_OHMS = 20e3
