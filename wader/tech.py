@@ -58,6 +58,7 @@ LAYERS = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "rpm": (86, 20),
+    "lvtn": (125, 44),
     "boundary": (235, 4),
 }
 
@@ -103,7 +104,46 @@ RULES = {
     "m2.4": 0.055,         # met2 enclosure of via
     "m2.5": 0.085,         # same, one of two adjacent sides
     "m2.6": 0.0676,        # met2 area, um2
+    "difftap.2": 0.42,     # transistor width
+    "difftap.8": 0.18,     # nwell enclosure of pdiff
+    "difftap.9": 0.34,     # nwell spacing to ndiff
+    "difftap.10": 0.18,    # nwell enclosure of ntap
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,      # nwell spacing, merge if closer
+    "poly.1a": 0.15,
+    "poly.1b": 0.35,       # pfet_01v8_lvt gate length
+    "poly.7": 0.25,        # diff extension past a gate
+    "poly.8": 0.13,        # poly endcap past diff
+    "licon.5a": 0.04,      # diff enclosure of licon
+    "licon.5c": 0.06,      # same, one of two opposite sides
+    "licon.8": 0.05,       # poly enclosure of poly licon
+    "licon.11": 0.055,     # diff licon to gate
+    "licon.14": 0.19,      # poly licon to diff
+    "licon.15": 0.10,      # npc enclosure of poly licon
+    "nsd.5a": 0.125,       # nsdm or psdm enclosure of diff
+    "lvtn.1a": 0.38,
+    "lvtn.3b": 0.415,      # lvt gate to other gates, across source and drain
+    "lvtn.4b": 0.18,       # lvtn enclosure of gate
+    "via2.1a": 0.20,
+    "via2.2": 0.20,
+    "via2.4": 0.04,        # met2 enclosure of via2
+    "via2.5": 0.085,       # same, one of two adjacent sides
+    "m3.1": 0.30,
+    "m3.2": 0.30,
+    "m3.4": 0.065,         # met3 enclosure of via2
 }
+
+# MOSFETs drawn by the generators: kit subcircuit, diffusion implant, threshold marker
+MOS = {
+    "nfet_01v8_lvt": {"type": "n", "implant": "nsdm", "marker": "lvtn", "min_l": 0.15},
+    "pfet_01v8_lvt": {"type": "p", "implant": "psdm", "marker": "lvtn", "min_l": 0.35},
+    "nfet_01v8": {"type": "n", "implant": "nsdm", "marker": None, "min_l": 0.15},
+    "pfet_01v8": {"type": "p", "implant": "psdm", "marker": None, "min_l": 0.15},
+}
+
+
+def mos_subckt(device):
+    return f"sky130_fd_pr__{device}"
 
 # Slotted contacts allowed in one head of each res_high_po width (rpm.1g to rpm.1k)
 RES_HEAD_CONTACTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
