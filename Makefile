@@ -12,7 +12,17 @@ $(STAMP): pyproject.toml
 
 RESARRAY := $(PYTHON) -m wader prim resarray --dev res_high_po
 
-cells: build/ra/ra.gds build/ra_rows/ra_rows.gds build/ra_narrow/ra_narrow.gds build/ra_wide/ra_wide.gds
+LEGS := b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 term
+SWITCHES := $(foreach leg,$(LEGS),build/sw_$(leg)/sw_$(leg).gds)
+
+cells: build/ra/ra.gds build/ra_rows/ra_rows.gds build/ra_narrow/ra_narrow.gds build/ra_wide/ra_wide.gds $(SWITCHES)
+
+# one switch pair for every leg of a ladder, sized by wader/legs.py
+define SWITCH_RULE
+build/sw_$(1)/sw_$(1).gds: $$(STAMP) $$(SOURCES)
+	$$(PYTHON) -m wader prim switch --leg $(1) -o build/sw_$(1)
+endef
+$(foreach leg,$(LEGS),$(eval $(call SWITCH_RULE,$(leg))))
 
 build/ra/ra.gds: $(STAMP) $(SOURCES)
 	$(RESARRAY) --units 36 --centroid --guard ptap -o build/ra

@@ -13,6 +13,8 @@ from .tech import KIT, RES_HIGH_PO, KitError, kit_path
 SIGNED_OPTIONS = ("--temp", "--inject")
 NUMBER_START = re.compile(r"^-\.?\d")
 
+SWITCH_DEVICES = "pfet_01v8_lvt,nfet_01v8_lvt"
+
 NOT_BUILT = {
     "mirror": "brief:cell:mirror",
     "ladder": "brief:cell:r2r_core",
@@ -87,6 +89,18 @@ def build_parser():
     array.add_argument("--kit", default=KIT)
     array.add_argument("-o", "--out", required=True)
 
+    pair = kinds.add_parser("switch", help="lvt switch pair of one ladder leg")
+    pair.add_argument("--dev", default=SWITCH_DEVICES, help=f"the pair's devices, {SWITCH_DEVICES}")
+    pair.add_argument("--leg", help="a leg of the sized ladder (b0 to b11, term); sets the other sizes")
+    pair.add_argument("--fingers", type=whole(0), help="fingers in parallel (P)")
+    pair.add_argument("--stack", type=whole(0), help="fingers in series (S)")
+    pair.add_argument("--width", type=positive_float(), help="pfet finger width, um")
+    pair.add_argument("--width-n", type=positive_float(), help="nfet finger width, um; default half the pfet's")
+    pair.add_argument("--length-p", type=positive_float(), default=0.35, help="pfet_01v8_lvt L, um")
+    pair.add_argument("--length-n", type=positive_float(), default=0.15, help="nfet_01v8_lvt L, um")
+    pair.add_argument("--kit", default=KIT)
+    pair.add_argument("-o", "--out", required=True)
+
     mirror = kinds.add_parser("mirror", help="current mirror")
     for option in ("--dev", "--w", "--l", "--ratio", "--pattern", "--dummies", "-o"):
         mirror.add_argument(option)
@@ -121,11 +135,53 @@ def resarray(args):
     if args.dev != RES_HIGH_PO["device"]:
         raise UsageError(f"--dev: unknown device '{args.dev}', allowed: {RES_HIGH_PO['device']}")
     groups = places.parse_groups(args.groups, args.units) if args.groups else None
-    out = Path(args.out)
+    out = writable(args.out)
     generator.generate(out.name, out, args.units, args.width, args.length, args.rows, groups,
                        args.centroid, args.dummies, args.dummy_rows, args.guard)
     print(f"wader: wrote {out / out.name}.gds, .spice and .json")
     return 0
+
+
+def switch(args):
+    from . import switch as generator
+    from .tech import on_grid_half
+
+    kit_path(args.kit)
+    if args.dev != SWITCH_DEVICES:
+        raise UsageError(f"--dev: unknown device pair '{args.dev}', allowed: {SWITCH_DEVICES}")
+    if args.leg is not None:
+        try:
+            from .legs import LEGS
+        except ImportError:
+            raise UsageError("--leg: no leg table; write it with python3 -m wader.sizing --write") from None
+        if args.leg not in LEGS:
+            raise UsageError(f"--leg: unknown leg '{args.leg}', allowed: {', '.join(LEGS)}")
+        for option in ("fingers", "stack", "width", "width_n"):
+            if getattr(args, option) is not None:
+                raise UsageError(f"--{option.replace('_', '-')}: not with --leg, which sets it")
+        size = LEGS[args.leg]
+        leg = generator.Leg(size["fingers"], size["stack"], size["width_p"], size["width_n"])
+    else:
+        for option in ("fingers", "stack", "width"):
+            if getattr(args, option) is None:
+                raise UsageError(f"--{option}: needed unless --leg is given")
+        width_n = args.width_n if args.width_n is not None else on_grid_half(args.width)
+        leg = generator.Leg(args.fingers, args.stack, args.width, width_n, args.length_p, args.length_n)
+    out = writable(args.out)
+    generator.generate(out.name, out, leg)
+    print(f"wader: wrote {out / out.name}.gds, .spice and .json")
+    return 0
+
+
+def writable(path):
+    """The output folder, or a one-line error when it cannot be one."""
+    out = Path(path)
+    for folder in [out, *out.parents]:
+        if folder.exists():
+            if not folder.is_dir():
+                raise UsageError(f"-o: {folder} exists and is not a folder")
+            break
+    return out
 
 
 def check(args):
@@ -151,12 +207,14 @@ def main(argv=None):
         args = build_parser().parse_args(argv)
         if args.command == "prim" and args.primitive == "resarray":
             return resarray(args)
+        if args.command == "prim" and args.primitive == "switch":
+            return switch(args)
         if args.command == "check":
             return check(args)
         call = f"{args.command} {args.primitive}" if args.command == "prim" else args.command
         key = NOT_BUILT[call.split()[-1]]
         raise UsageError(f"{call}: not built yet, listed as {key} in signoff/pending")
-    except (UsageError, KitError, places.PlacementError, ValueError) as error:
+    except (UsageError, KitError, places.PlacementError, ValueError, OSError) as error:
         print(f"wader: {error}", file=sys.stderr)
         return 2
 

@@ -33,6 +33,8 @@ STRAP_SPACE = 1.2
 RING = 0.41
 WELL_CLEAR = 0.4                # diffusion to the inner edge of the n-well's ntap ring
 OUTER_CLEAR = 0.5
+LICONHALF = mos.LICON / 2
+POLY_CONTACT_CLEAR = 0.25       # poly licon to diffusion, above licon.9 with the implant
 
 
 class SwitchError(ValueError):
@@ -59,7 +61,7 @@ def check(leg):
     if leg.length_n < MOS["nfet_01v8_lvt"]["min_l"] - 1e-9:
         raise SwitchError(f"--length-n: nfet_01v8_lvt needs L of at least 0.15 um, not {leg.length_n:g}")
     least = 2 * BUS_PITCH
-    for option, width in (("--width", leg.width_p), ("--width", leg.width_n)):
+    for option, width in (("--width", leg.width_p), ("--width-n", leg.width_n)):
         if width < least - 1e-9:
             raise SwitchError(f"{option}: finger widths under {least:g} um leave no room for the row buses")
         if abs(on_grid(width) - width) > 1e-9:
@@ -156,13 +158,14 @@ def _draw(drawing, top, leg, rows):
     nrow, prow = rows["n"], rows["p"]
     lift = lambda row, dy: _lifted(row, dy)
 
-    # vertical stack: nmos row, its combs, gate tracks, ntap ring, pmos combs, pmos row
+    # vertical stack: nmos row, its combs, the drivers with the gate tracks, ntap ring, pmos combs, pmos row
     bar = mos.BAR_GAP + mos.BAR
     nrow = lift(nrow, bar)
-    n_comb_top = nrow.diff.top + bar
-    track_sel = on_grid(n_comb_top + 0.6 + TRACK / 2)
-    track_selb = on_grid(track_sel + TRACK_PITCH)
-    ring_bottom = on_grid(track_selb + TRACK / 2 + 0.7)
+    stack = _driver_stack(nrow.diff.top + bar + R["lvtn.4b"])
+    track_sel, track_selb = stack["sel"], stack["selb"]
+    # the driver nmos keeps its nsdm clear of the ring's, which is the larger of the two spacings
+    ring_bottom = on_grid(max(track_selb + TRACK / 2 + 0.7,
+                              stack["n_top"] + 2 * R["nsd.5a"] + R["psd.2"] + 0.05))
     p_bottom = on_grid(ring_bottom + RING + 0.3 + bar)
     prow = lift(prow, p_bottom)
 
@@ -190,8 +193,8 @@ def _draw(drawing, top, leg, rows):
 
     straps = _buses_and_straps(drawing, top, leg, nrow, prow)
     _well_tie(drawing, top, straps["vcm"], well_ring, prow)
-    right_end = _gate_routes(drawing, top, combs, straps, well_ring, track_sel, track_selb)
-    driver_left = _drivers(drawing, top, well_ring, nrow, track_sel, track_selb)
+    right_end, stubs = _gate_routes(drawing, top, combs, straps, well_ring, track_sel, track_selb)
+    driver_left = _drivers(drawing, top, stack, min(stubs) - 0.8)
 
     # tracks from the drivers to the last comb
     for track, start in ((track_sel, driver_left["sel"]), (track_selb, driver_left["selb"])):
@@ -205,8 +208,10 @@ def _draw(drawing, top, leg, rows):
             inside += region
     inside = inside.enlarged(OUTER_CLEAR, OUTER_CLEAR)
     ring = tap_ring(drawing, top, inside, "ptap", RING)
-    drawing.box(top, "met1", driver_left["vss"] - mos.COLUMN / 2, ring.inner.bottom,
-                driver_left["vss"] + mos.COLUMN / 2, driver_left["vss_top"])
+    vss_x, vss_y = driver_left["vss"]
+    ring_x = on_grid(ring.met1_sides[2].center().x)
+    drawing.box(top, "met2", ring_x - TRACK / 2, vss_y - TRACK / 2, vss_x, vss_y + TRACK / 2)
+    mos.via1(drawing, top, ring_x, vss_y, met1=False)
     vss = ring.met1_sides[0]
     drawing.pin(top, "met1", "vss", kdb.DBox(vss.center().x - 0.5, vss.bottom, vss.center().x + 0.5, vss.top))
     code_y = driver_left["code_y"]
@@ -298,72 +303,86 @@ def _gate_routes(drawing, top, combs, straps, ring, track_sel, track_selb):
         drawing.box(top, "met1", x - 0.16, bar.center().y, x + 0.16, track)
         mos.via1(drawing, top, x, track)
         ends.append(x)
-    return max(ends) + 0.3
+    return max(ends) + 0.3, ends
 
 
-def _drivers(drawing, top, well_ring, nrow, track_sel, track_selb):
-    """Two standard-vt inverters, code to selb and selb to sel, left of the switch well."""
+def _driver_stack(floor):
+    """Heights of the driver block, from its well's lower edge at floor up to its nmos row.
+
+    The block is flipped against the switch rows: its pmos sits low, next to the
+    switch nmos, and its nmos high, so its n-well stays clear of the switch well.
+    """
+    well = on_grid(floor + 0.4)
+    strip = on_grid(well + R["difftap.10"])
+    p_bottom = on_grid(strip + RING + 0.4)
+    p_top = on_grid(p_bottom + DRIVER["p"][1])
+    code = on_grid(p_top + POLY_CONTACT_CLEAR + LICONHALF)
+    sel = on_grid(code + 0.16 + R["m2.2"] + TRACK / 2)
+    selb = on_grid(sel + TRACK_PITCH)
+    link = on_grid(selb + 0.5)
+    n_bottom = on_grid(link + LICONHALF + POLY_CONTACT_CLEAR)
+    return {"well": well, "strip": strip, "p_bottom": p_bottom, "code": code, "sel": sel, "selb": selb,
+            "link": link, "n_bottom": n_bottom, "n_top": on_grid(n_bottom + DRIVER["n"][1])}
+
+
+def _drivers(drawing, top, stack, right):
+    """Two standard-vt inverters, code to selb and selb to sel, ending left of x = right."""
     contacts = {"p": ["selb", "vdd", "sel"], "n": ["selb", "vss", "sel"]}
-    code_y = on_grid(track_sel - TRACK / 2 - 0.14 - 0.16)
-    link_y = on_grid(track_selb + 0.5)
-    n_top = on_grid(code_y - LICONHALF - R["licon.14"])
-    p_bottom = on_grid(link_y + LICONHALF + 0.25)
-
     n_device, n_width = DRIVER["n"]
     p_device, p_width = DRIVER["p"]
-    nrow_d = mos.plan_row(n_device, n_width, DRIVER_LENGTH, contacts["n"], 1, 0, n_top - n_width, "dn",
+    nrow_d = mos.plan_row(n_device, n_width, DRIVER_LENGTH, contacts["n"], 1, 0, stack["n_bottom"], "dn",
                           dummies=False, gap=DRIVER_GAP)
-    prow_d = mos.plan_row(p_device, p_width, DRIVER_LENGTH, contacts["p"], 1, 0, p_bottom, "dp",
+    prow_d = mos.plan_row(p_device, p_width, DRIVER_LENGTH, contacts["p"], 1, 0, stack["p_bottom"], "dp",
                           dummies=False, gap=DRIVER_GAP)
-    well_left = well_ring.outer.left - R["difftap.10"]
-    right = nrow_d.diff.right + 0.6
-    dx = on_grid(well_left - R["nwell.2a"] - 0.5 - right)
-    dx = min(dx, on_grid(nrow.diff.left - 2.0 - right))
+    dx = on_grid(right - nrow_d.diff.right - R["difftap.10"])
     nrow_d, prow_d = mos.shifted(nrow_d, dx), mos.shifted(prow_d, dx)
     mos.draw_row(drawing, top, nrow_d)
     mos.draw_row(drawing, top, prow_d)
 
     # gate stripes through both rows
     for gate in nrow_d.gates:
-        drawing.box(top, "poly", gate.left, nrow_d.diff.bottom - R["poly.8"], gate.right, prow_d.diff.top + R["poly.8"])
+        drawing.box(top, "poly", gate.left, prow_d.diff.bottom - R["poly.8"], gate.right, nrow_d.diff.top + R["poly.8"])
 
     # selb and sel columns run between the rows
     columns = {net: x for net, x in nrow_d.columns}
-    n_low, _ = mos.column_extent(nrow_d.diff.bottom, nrow_d.diff.top)
-    _, p_high = mos.column_extent(prow_d.diff.bottom, prow_d.diff.top)
+    p_low, _ = mos.column_extent(prow_d.diff.bottom, prow_d.diff.top)
+    _, n_high = mos.column_extent(nrow_d.diff.bottom, nrow_d.diff.top)
     for net in ("selb", "sel"):
         x = columns[net]
-        drawing.box(top, "met1", x - mos.COLUMN / 2, n_low, x + mos.COLUMN / 2, p_high)
-    mos.via1(drawing, top, columns["selb"], track_selb, met1=False)
-    mos.via1(drawing, top, columns["sel"], track_sel, met1=False)
+        drawing.box(top, "met1", x - mos.COLUMN / 2, p_low, x + mos.COLUMN / 2, n_high)
+    mos.via1(drawing, top, columns["selb"], stack["selb"], met1=False)
+    mos.via1(drawing, top, columns["sel"], stack["sel"], met1=False)
 
     # code on the first gate, selb fed back to the second
     first, second = nrow_d.gates
     code_x = on_grid((first.left + first.right) / 2)
-    _gate_head(drawing, top, first, code_y)
-    mos.via1(drawing, top, code_x, code_y)
+    _gate_head(drawing, top, first, stack["code"])
+    mos.via1(drawing, top, code_x, stack["code"])
     link_x = on_grid((second.left + second.right) / 2)
-    _gate_head(drawing, top, second, link_y, met1=False)
-    half = mos.LICON / 2
-    drawing.box(top, "li", columns["selb"] - half, link_y - half, link_x + half, link_y + half)
-    drawing.box(top, "mcon", columns["selb"] - half, link_y - half, columns["selb"] + half, link_y + half)
+    _gate_head(drawing, top, second, stack["link"], met1=False)
+    half = LICONHALF
+    link = stack["link"]
+    drawing.box(top, "li", columns["selb"] - half, link - half, link_x + half, link + half)
+    drawing.box(top, "mcon", columns["selb"] - half, link - half, columns["selb"] + half, link + half)
 
-    # vdd tap strip in the driver well
-    strip = kdb.DBox(prow_d.diff.left, prow_d.diff.top + 0.4, prow_d.diff.right, prow_d.diff.top + 0.4 + RING)
+    # vdd tap strip under the driver pmos, inside its well
+    strip = kdb.DBox(prow_d.diff.left, stack["strip"], prow_d.diff.right, stack["strip"] + RING)
     _tap_strip(drawing, top, strip)
-    well = kdb.DBox(prow_d.diff.left - R["difftap.10"], prow_d.diff.bottom - R["difftap.8"],
-                    prow_d.diff.right + R["difftap.10"], strip.top + R["difftap.10"])
+    well = kdb.DBox(prow_d.diff.left - R["difftap.10"], stack["well"],
+                    prow_d.diff.right + R["difftap.10"], prow_d.diff.top + R["difftap.8"])
     drawing.box(top, "nwell", well.left, well.bottom, well.right, well.top)
     supply = {net: x for net, x in prow_d.columns}["vdd"]
-    drawing.box(top, "met1", supply - mos.COLUMN / 2, prow_d.diff.top - 0.1, supply + mos.COLUMN / 2, strip.top)
+    drawing.box(top, "met1", supply - mos.COLUMN / 2, strip.bottom, supply + mos.COLUMN / 2, prow_d.diff.top - 0.1)
     drawing.pin(top, "met1", "vdd", kdb.DBox(strip.left, strip.bottom, strip.right, strip.top))
 
+    # vss leaves on met2 over the selb column
     ground = {net: x for net, x in nrow_d.columns}["vss"]
-    return {"selb": columns["selb"], "sel": columns["sel"], "vss": ground,
-            "vss_top": nrow_d.diff.top - 0.1, "code_x": code_x, "code_y": code_y}
+    ground_y = on_grid(nrow_d.diff.center().y)
+    mos.via1(drawing, top, ground, ground_y)
+    return {"vss": (ground, ground_y), "code_x": code_x, "code_y": stack["code"],
+            "selb": columns["selb"], "sel": columns["sel"]}
 
 
-LICONHALF = mos.LICON / 2
 
 
 def _gate_head(drawing, top, gate, y, met1=True):

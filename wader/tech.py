@@ -181,5 +181,10 @@ def res_length(width, ohms, temp_c=30.0):
     return snap((ohms - offset) / slope)
 
 
+def on_grid_half(width):
+    """Half a finger width on the drawing grid, never under the kit's transistor width."""
+    return max(snap(width / 2), RULES["difftap.2"])
+
+
 def snap(value, grid=GRID):
     return round(round(value / grid) * grid, 4)
