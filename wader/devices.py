@@ -87,8 +87,12 @@ class Ring:
     met1_sides: list
 
 
-def tap_ring(drawing, cell, inner, kind="ptap", width=0.41):
-    """Closed, contacted tap ring whose inner edge is the box given."""
+def tap_ring(drawing, cell, inner, kind="ptap", width=0.41, metal_sides=(0, 1, 2, 3)):
+    """Closed, contacted tap ring whose inner edge is the box given.
+
+    Sides are bottom, top, left and right; those left out of metal_sides get li only,
+    so met1 can cross them.
+    """
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"--guard: unknown ring '{kind}', allowed: ptap, ntap")
     inner = kdb.DBox(on_grid(inner.left), on_grid(inner.bottom), on_grid(inner.right), on_grid(inner.top))
@@ -105,6 +109,8 @@ def tap_ring(drawing, cell, inner, kind="ptap", width=0.41):
         drawing.box(cell, "tap", side.left, side.bottom, side.right, side.top)
         drawing.box(cell, implant, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
         drawing.box(cell, "li", side.left, side.bottom, side.right, side.top)
+    for index in metal_sides:
+        side = sides[index]
         drawing.box(cell, "met1", side.left, side.bottom, side.right, side.top)
     if kind == "ntap":
         well = outer.enlarged(0.18, 0.18)
@@ -118,6 +124,8 @@ def tap_ring(drawing, cell, inner, kind="ptap", width=0.41):
         for step in contact_row(low, high, R["licon.1"], R["licon.2"] + 0.01, border=0.12):
             x, y = (step, middle) if horizontal else (middle, step)
             drawing.box(cell, "licon", x - half, y - half, x + half, y + half)
+        if index not in metal_sides:
+            continue
         for step in contact_row(low, high, R["ct.1"], R["ct.2"] + 0.01, border=0.12):
             x, y = (step, middle) if horizontal else (middle, step)
             drawing.box(cell, "mcon", x - half, y - half, x + half, y + half)

@@ -307,26 +307,34 @@ def _gate_routes(drawing, top, combs, straps, ring, track_sel, track_selb):
 
 
 def _driver_stack(floor):
-    """Heights of the driver block, from its well's lower edge at floor up to its nmos row.
+    """Heights of the driver block, from its n-well's lower edge at floor + 0.4 up to its nmos row.
 
     The block is flipped against the switch rows: its pmos sits low, next to the
     switch nmos, and its nmos high, so its n-well stays clear of the switch well.
     """
     well = on_grid(floor + 0.4)
-    strip = on_grid(well + R["difftap.10"])
-    p_bottom = on_grid(strip + RING + 0.4)
+    ring = on_grid(well + R["difftap.10"])
+    p_bottom = on_grid(ring + RING + 0.4)
     p_top = on_grid(p_bottom + DRIVER["p"][1])
-    code = on_grid(p_top + POLY_CONTACT_CLEAR + LICONHALF)
-    sel = on_grid(code + 0.16 + R["m2.2"] + TRACK / 2)
+    p_heads = on_grid(p_top + POLY_CONTACT_CLEAR + LICONHALF)
+    ring_top = on_grid(p_heads + LICONHALF + R["licon.8a"] + 0.15)
+    sel = on_grid(ring_top + RING + 0.5)
     selb = on_grid(sel + TRACK_PITCH)
     link = on_grid(selb + 0.5)
-    n_bottom = on_grid(link + LICONHALF + POLY_CONTACT_CLEAR)
-    return {"well": well, "strip": strip, "p_bottom": p_bottom, "code": code, "sel": sel, "selb": selb,
-            "link": link, "n_bottom": n_bottom, "n_top": on_grid(n_bottom + DRIVER["n"][1])}
+    code = on_grid(link + 0.45)
+    n_bottom = on_grid(code + LICONHALF + POLY_CONTACT_CLEAR)
+    return {"well": well, "ring": ring, "p_bottom": p_bottom, "p_heads": p_heads, "ring_top": ring_top,
+            "sel": sel, "selb": selb, "link": link, "code": code, "n_bottom": n_bottom,
+            "n_top": on_grid(n_bottom + DRIVER["n"][1])}
 
 
 def _drivers(drawing, top, stack, right):
-    """Two standard-vt inverters, code to selb and selb to sel, ending left of x = right."""
+    """Two standard-vt inverters, code to selb and selb to sel, ending left of x = right.
+
+    The pmos sits in its own n-well inside a closed ntap ring, so each gate has a
+    poly head inside the ring and one outside, joined in met1 over the ring's top
+    side, which carries no met1.
+    """
     contacts = {"p": ["selb", "vdd", "sel"], "n": ["selb", "vss", "sel"]}
     n_device, n_width = DRIVER["n"]
     p_device, p_width = DRIVER["p"]
@@ -334,17 +342,35 @@ def _drivers(drawing, top, stack, right):
                           dummies=False, gap=DRIVER_GAP)
     prow_d = mos.plan_row(p_device, p_width, DRIVER_LENGTH, contacts["p"], 1, 0, stack["p_bottom"], "dp",
                           dummies=False, gap=DRIVER_GAP)
-    dx = on_grid(right - nrow_d.diff.right - R["difftap.10"])
+    inner = kdb.DBox(prow_d.diff.left - WELL_CLEAR, stack["ring"] + RING,
+                     prow_d.diff.right + WELL_CLEAR, stack["ring_top"])
+    dx = on_grid(right - inner.right - RING - R["difftap.10"])
     nrow_d, prow_d = mos.shifted(nrow_d, dx), mos.shifted(prow_d, dx)
     mos.draw_row(drawing, top, nrow_d)
     mos.draw_row(drawing, top, prow_d)
+    ring = tap_ring(drawing, top, inner.moved(dx, 0), "ntap", RING, metal_sides=(0,))
 
-    # gate stripes through both rows
-    for gate in nrow_d.gates:
-        drawing.box(top, "poly", gate.left, prow_d.diff.bottom - R["poly.8"], gate.right, nrow_d.diff.top + R["poly.8"])
-
-    # selb and sel columns run between the rows
+    # gate heads inside the ring and under the nmos, joined in met1
     columns = {net: x for net, x in nrow_d.columns}
+    heads = {}
+    for index, (p_gate, n_gate) in enumerate(zip(prow_d.gates, nrow_d.gates)):
+        n_head = stack["code"] if index == 0 else stack["link"]
+        drawing.box(top, "poly", p_gate.left, prow_d.diff.top, p_gate.right, stack["p_heads"])
+        drawing.box(top, "poly", n_gate.left, n_head, n_gate.right, nrow_d.diff.bottom)
+        _gate_head(drawing, top, p_gate, stack["p_heads"])
+        _gate_head(drawing, top, n_gate, n_head)
+        x = on_grid((p_gate.left + p_gate.right) / 2)
+        drawing.box(top, "met1", x - 0.16, stack["p_heads"] - 0.16, x + 0.16, n_head + 0.16)
+        heads[index] = x
+
+    # code enters on the first gate, selb feeds the second from the selb column
+    mos.via1(drawing, top, heads[0], stack["p_heads"], met1=False)
+    half = LICONHALF
+    link = stack["link"]
+    drawing.box(top, "li", columns["selb"] - half, link - half, heads[1], link + half)
+    drawing.box(top, "mcon", columns["selb"] - half, link - half, columns["selb"] + half, link + half)
+
+    # selb and sel columns run between the rows, over the ring's bare top side
     p_low, _ = mos.column_extent(prow_d.diff.bottom, prow_d.diff.top)
     _, n_high = mos.column_extent(nrow_d.diff.bottom, nrow_d.diff.top)
     for net in ("selb", "sel"):
@@ -353,36 +379,18 @@ def _drivers(drawing, top, stack, right):
     mos.via1(drawing, top, columns["selb"], stack["selb"], met1=False)
     mos.via1(drawing, top, columns["sel"], stack["sel"], met1=False)
 
-    # code on the first gate, selb fed back to the second
-    first, second = nrow_d.gates
-    code_x = on_grid((first.left + first.right) / 2)
-    _gate_head(drawing, top, first, stack["code"])
-    mos.via1(drawing, top, code_x, stack["code"])
-    link_x = on_grid((second.left + second.right) / 2)
-    _gate_head(drawing, top, second, stack["link"], met1=False)
-    half = LICONHALF
-    link = stack["link"]
-    drawing.box(top, "li", columns["selb"] - half, link - half, link_x + half, link + half)
-    drawing.box(top, "mcon", columns["selb"] - half, link - half, columns["selb"] + half, link + half)
-
-    # vdd tap strip under the driver pmos, inside its well
-    strip = kdb.DBox(prow_d.diff.left, stack["strip"], prow_d.diff.right, stack["strip"] + RING)
-    _tap_strip(drawing, top, strip)
-    well = kdb.DBox(prow_d.diff.left - R["difftap.10"], stack["well"],
-                    prow_d.diff.right + R["difftap.10"], prow_d.diff.top + R["difftap.8"])
-    drawing.box(top, "nwell", well.left, well.bottom, well.right, well.top)
+    # vdd on the ring's bottom side
     supply = {net: x for net, x in prow_d.columns}["vdd"]
-    drawing.box(top, "met1", supply - mos.COLUMN / 2, strip.bottom, supply + mos.COLUMN / 2, prow_d.diff.top - 0.1)
-    drawing.pin(top, "met1", "vdd", kdb.DBox(strip.left, strip.bottom, strip.right, strip.top))
+    bottom = ring.met1_sides[0]
+    drawing.box(top, "met1", supply - mos.COLUMN / 2, bottom.top - 0.1, supply + mos.COLUMN / 2, prow_d.diff.top - 0.1)
+    drawing.pin(top, "met1", "vdd", kdb.DBox(bottom.left + 0.2, bottom.bottom, bottom.right - 0.2, bottom.top))
 
     # vss leaves on met2 over the selb column
     ground = {net: x for net, x in nrow_d.columns}["vss"]
     ground_y = on_grid(nrow_d.diff.center().y)
     mos.via1(drawing, top, ground, ground_y)
-    return {"vss": (ground, ground_y), "code_x": code_x, "code_y": stack["code"],
+    return {"vss": (ground, ground_y), "code_x": heads[0], "code_y": stack["p_heads"],
             "selb": columns["selb"], "sel": columns["sel"]}
-
-
 
 
 def _gate_head(drawing, top, gate, y, met1=True):
@@ -396,19 +404,4 @@ def _gate_head(drawing, top, gate, y, met1=True):
     drawing.box(top, "npc", x - half - npc, y - half - npc, x + half + npc, y + half + npc)
     drawing.box(top, "li", x - half - R["li.5"], y - half, x + half + R["li.5"], y + half)
     if met1:
-        drawing.box(top, "mcon", x - half, y - half, x + half, y + half)
-
-
-def _tap_strip(drawing, top, strip):
-    drawing.box(top, "tap", strip.left, strip.bottom, strip.right, strip.top)
-    grow = R["psd.5b"]
-    drawing.box(top, "nsdm", strip.left - grow, strip.bottom - grow, strip.right + grow, strip.top + grow)
-    drawing.box(top, "li", strip.left, strip.bottom, strip.right, strip.top)
-    drawing.box(top, "met1", strip.left, strip.bottom, strip.right, strip.top)
-    half = mos.LICON / 2
-    y = strip.center().y
-    from .layout import contact_row
-    for x in contact_row(strip.left, strip.right, mos.LICON, R["licon.2"] + 0.01, border=0.12):
-        drawing.box(top, "licon", x - half, y - half, x + half, y + half)
-    for x in contact_row(strip.left, strip.right, mos.MCON, R["ct.2"] + 0.01, border=0.12):
         drawing.box(top, "mcon", x - half, y - half, x + half, y + half)
