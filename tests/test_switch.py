@@ -171,4 +171,4 @@ def test_rings_pass_the_guard_rule_and_fail_without_the_ntap(tmp_path):
     layout.write(str(gds))
     result = guard.check(gds)
     assert not result.ok
-    assert "PMOS gate" in "\n".join(result.lines) and "ntap" in "\n".join(result.lines)
+    assert "PMOS gate" in result.lines[0] and result.lines[-1].startswith("guard_ring: FAIL")
