@@ -1,13 +1,20 @@
 Design review
 =============
 
-Two rounds of plan review worked concrete failing cases through the Wader
-architecture. Rows 1 to 8 come from the first round. Rows 9 to 11 are the three
-cases of the second round, which were found by reading the plan and are run
-here as behavioural studies. Nothing of ``r2r_core`` is built yet (no switch
-pair, trim DAC, ladder generator, linearity, step or injection bench), so every
-row but row 7 points at a bench that does not exist yet and at its open item on
-the pending list.
+The Wader design review worked concrete failing cases through the Wader
+architecture. Rows 1 to 8 come from its first round. Rows 9 to 11 are the three
+cases that its second round filed with the requirements. They were found by
+reading the plan and are run here as behavioural studies (below). Rows 12 to 16
+are the faults in ordinary operation from the same round, worked there with
+small ngspice decks and a nodal model of both ladders.
+
+The lvt switch pair is the first part of ``r2r_core`` to be built. Its leg
+sizing, its driver test and its switch rows in the sign-off configuration hold
+the switch side of rows 1, 4 and 13. Their figures will be given here once
+sign-off has run those rows. The parsing of row 7 is checked by
+``tests/test_cli.py``. Every other row, and the parts of rows 1, 4 and 13 that
+need the trim DACs, the ladder or the linearity bench, points at a bench that
+is not built yet and at its open item on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +32,19 @@ the pending list.
        ±126 nA, so dnl, inl, both yield rows and both injection rows fail at
        ss and tt.
      - blocker
-     - Every one of the 13 legs runs at one current density, built from one
-       unit switch finger in parallel or in series stacks. The common drop is
-       about 1 mV at ss, -20 °C.
-     - Nominal calibration at ss_cold on the schematic with no trim code at
-       the end of its range, and the linearity bench at every corner. Not
-       built yet: ``brief:cell:switch_pair``, ``r2r:spec:dnl``, ``r2r:spec:inl``.
+     - Every one of the 13 legs runs at one current density and one drop, at
+       most 1 mV at ss, -20 °C. Legs 0 to 7 and the termination are parallel
+       and series stacks of one unit switch finger.
+     - ``wader/sizing.py`` gives all 13 legs one drop at ss, -20 °C, from one
+       finger in legs 0 to 7 and the termination and from wide fingers in
+       legs 8 to 11. The sign-off rows ``switch_spread`` (largest drop
+       difference among legs 0 to 7 and the termination, at most 20 µV, seven
+       corners) and ``switch_trim_spread`` (trimmed legs against those, at
+       most 100 µV) check it on the extracted cells ``sw_b0`` to ``sw_b11``
+       and ``sw_term``. Nominal calibration at ss_cold on the schematic, with
+       no trim code at the end of its range, is not built yet:
+       ``brief:cell:switch_pair``. The linearity bench is not built yet:
+       ``r2r:spec:dnl``, ``r2r:spec:inl``.
    * - 2
      - With equal-density switches (about 16,000 µm of PMOS) the area adds up
        to 53,000 to 60,000 µm² at a loose pitch.
@@ -57,8 +71,11 @@ the pending list.
      - Drivers and trim logic use nfet_01v8 and pfet_01v8. The trim DACs and
        their bias get their own supply pin (vdd_trim), and the row measures
        vdd_trim and ibias.
-     - trim_current at ff_hot with the code that turns off the most driver
-       PMOS. Not built yet: ``r2r:spec:trim_current``.
+     - The switch drivers are ``nfet_01v8`` and ``pfet_01v8``, checked by
+       ``test_dummies_are_shorted_and_drivers_standard_vt`` in
+       ``tests/test_switch.py``. vdd_trim and the trim_current row (ff_hot,
+       with the code that turns off the most driver PMOS) belong to the trim
+       DACs and are not built yet: ``r2r:spec:trim_current``.
    * - 5
      - The 1.9 R fault fails inl only in legs 6 and up, and a trimmed leg
        absorbs it.
@@ -129,6 +146,64 @@ the pending list.
      - Behavioural study, case 3 below. Not built yet:
        ``r2r:spec:carry_agreement``,
        ``r2r:spec:dnl``.
+   * - 12
+     - At 3.55 %·µm for res_high_po the unit has 0.32 % sigma, the DNL p95
+       is 0.49 LSB and 2 % of samples run out of trim range. That coefficient
+       belongs to the older ngspice library. The combined models that
+       sign-off uses give 2.06 %·µm, and the ``ra_match`` figure of the array
+       bench works out to 0.22 % per unit.
+     - none for sign-off
+     - The resistor budget names both libraries, and we watch the margin of
+       the DNL yield.
+     - The stretch row ``ra_match`` prints the array mismatch in every
+       sign-off run. Not built yet: dnl_yield, ``r2r:spec:dnl_yield``.
+   * - 13
+     - One 4.9 µm switch finger has 8.3 % sigma of on-resistance at ss,
+       -20 °C. At a 1 mV drop a leg of one finger then carries about 80 µV
+       of random drop rather than 15 µV. The review's model gave a DNL yield
+       of 0.93 with bit 4 on one finger and 0.84 with bit 3.
+     - major
+     - Each leg is an array of P fingers in parallel by S in series. The
+       leg's current fixes S/P, and P·S is raised until the random drop of
+       legs 0 to 7 and the termination is within 20 µV. The common drop stays
+       at most 1 mV.
+     - ``wader/sizing.py`` sizes the arrays to that limit, and
+       ``tests/test_sizing.py`` compares its arithmetic with ngspice. The
+       sign-off rows ``switch_sigma_b0`` to ``switch_sigma_b7`` and
+       ``switch_sigma_term`` take the drop sigma of each of those legs over
+       40 fixed-seed samples at ss_cold, at most 20 µV. Not built yet:
+       dnl_yield, ``r2r:spec:dnl_yield``.
+   * - 14
+     - A 200 µm met2 link at minimum width inside the interleaved array is
+       179 Ω in series with a 2R leg. At bit 7 that costs 0.55 LSB of DNL,
+       and the array wiring had no budget.
+     - major
+     - The excess resistance of each untrimmed 2R leg and series R must stay
+       within 20 µV at that element's current (28 Ω at bit 7). Array links
+       run on met3, at least 1 µm wide and of equal length.
+     - The ladder resistor bench on the extracted array. Not built yet:
+       ``brief:cell:router``.
+   * - 15
+     - Every sourcing step passes through the PMOS mirror of its trim DAC.
+       A 4 µm by 4 µm lvt mirror has a gain sigma of about 10 %, which lifts
+       the median worst step to 0.25 LSB. A standard-vt mirror leaves no
+       headroom, because its diode node sits near 0.09 V at ss, -20 °C.
+     - major
+     - The mirror is ``pfet_01v8_lvt`` with at least 40 µm² a device, and its
+       gain error is counted in the step budget. A scheme without the mirror
+       is kept as the alternative.
+     - The trim step row over mismatch. Not built yet:
+       ``r2r:spec:trim_step``, ``brief:cell:mirror``.
+   * - 16
+     - The sweep built from weights agrees with the real curve at the
+       carries but not between them. With 0.5 Ω in each trunk the real INL at
+       code 3754 is 0.124 LSB while the sweep shows 0.019 LSB, and the
+       carries still agree.
+     - minor
+     - Nominal runs also simulate every 256th code and codes 1365 and 2730,
+       and a row of our own holds the sweep within 0.1 LSB of them.
+     - The code agreement row of the linearity bench. Not built yet:
+       ``r2r:spec:carry_agreement``.
 
 Studies of the second review
 ----------------------------
