@@ -557,3 +557,94 @@ also tall, with b9 to b11 at 254 µm. To approach the budget, the ladder core
 will need the legs without their own rings, with one n-well and one ptap ring
 for all legs of a ladder. That is work for the ladder core and is not done
 here.
+
+Drop testbench
+--------------
+
+The ``switch_drop`` testbench (``benches/switch_drop.sp``, written by
+``benches/switch_drop.py`` from the leg table) puts all 13 extracted cells
+side by side. Each leg is fed through its own 2R of two kit ``res_high_po``
+units, and the top of that 2R follows the leg pin at a fixed offset of
+0.45 V · 2^(k-11). Every leg then carries exactly its ladder current, whatever
+its switch drops. A fixed source at 0.6 V plus that offset would not do,
+because the switch of a low leg is about three times 2R. Both outputs are held
+at 0.6 V, and the code is set high and then low. The post script
+``benches/switch_drop_post.py`` turns the printed drops into the spread
+figures. The deck runs with ``.option klu`` and ``gmin=1e-13``, because the
+default gmin bleeds a few pA out of the 16-high stacks of b0 and ``term`` and
+lowers their drop by about 1.3 µV.
+
+The cells are extracted with wire resistance (``parasitics = "rc"``). The
+wiring adds up to the leg current times a few ohms, which is 0.5 µV in b0,
+8 µV in b7 and 24 µV in b11 at ss and -20 °C. These figures come from
+``signoff run signoff/r2r.toml`` (extracted cells, one nominal run a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - b0
+     - b7
+     - b8
+     - b11
+     - Spread b0 to b7, term
+     - Trimmed against untrimmed
+   * - tt, 27 °C
+     - 159.42 µV
+     - 166.07 µV
+     - 168.21 µV
+     - 184.93 µV
+     - 6.66 µV
+     - 25.54 µV
+   * - tt, -20 °C
+     - 241.99 µV
+     - 249.44 µV
+     - 252.51 µV
+     - 269.55 µV
+     - 7.46 µV
+     - 27.60 µV
+   * - tt, 85 °C
+     - 114.20 µV
+     - 120.51 µV
+     - 122.22 µV
+     - 138.98 µV
+     - 6.31 µV
+     - 24.80 µV
+   * - ss, -20 °C
+     - 645.27 µV
+     - 652.27 µV
+     - 651.14 µV
+     - 668.21 µV
+     - 7.00 µV
+     - 23.00 µV
+   * - ss, 85 °C
+     - 175.03 µV
+     - 182.23 µV
+     - 183.11 µV
+     - 199.41 µV
+     - 7.19 µV
+     - 24.40 µV
+   * - ff, -20 °C
+     - 128.74 µV
+     - 135.14 µV
+     - 138.29 µV
+     - 155.42 µV
+     - 6.41 µV
+     - 26.71 µV
+   * - ff, 85 °C
+     - 77.93 µV
+     - 83.31 µV
+     - 85.60 µV
+     - 103.88 µV
+     - 5.38 µV
+     - 25.97 µV
+
+Our own binding rows hold the spread to 20 µV and the trimmed legs to 100 µV at
+every corner, and both pass. The two sides of a pair agree within 0.3 µV in
+every nominal run. Over 40 fixed-seed samples at ss and -20 °C the drop sigma
+is 7.26 µV (b0), 9.89 (b1), 16.19 (b2), 13.01 (b3), 17.77 (b4), 10.95 (b5),
+13.61 (b6), 10.87 (b7) and 6.84 µV (``term``), all within the 20 µV row. Note
+that b4 sits at 17.8 µV against its design figure of 16.0 µV, which is the
+scatter of a 40-sample estimate. The same table sized for 20 µV instead of
+16 µV put b4 and b6 at 21.8 and 22.4 µV in this bench. One extracted sample
+takes about 1.2 s in ngspice.
