@@ -645,6 +645,7 @@ every nominal run. Over 40 fixed-seed samples at ss and -20 °C the drop sigma
 is 7.26 µV (b0), 9.89 (b1), 16.19 (b2), 13.01 (b3), 17.77 (b4), 10.95 (b5),
 13.61 (b6), 10.87 (b7) and 6.84 µV (``term``), all within the 20 µV row. Note
 that b4 sits at 17.8 µV against its design figure of 16.0 µV, which is the
-scatter of a 40-sample estimate. The same table sized for 20 µV instead of
-16 µV put b4 and b6 at 21.8 and 22.4 µV in this bench. One extracted sample
+scatter of a 40-sample estimate. An earlier table, sized for 20 µV instead of
+16 µV (a 13.305 µm finger at 744.75 µV), put b4 and b6 at 21.8 and 22.4 µV in
+the same bench at ss and -20 °C, which is why the search now aims at 16 µV. One extracted sample
 takes about 1.2 s in ngspice.
