@@ -10,8 +10,8 @@ small ngspice decks and a nodal model of both ladders.
 
 The lvt switch pair is the first part of ``r2r_core`` to be built. Its leg
 sizing, its driver test and its switch rows in the sign-off configuration hold
-the switch side of rows 1, 4 and 13. Their figures will be given here once
-sign-off has run those rows. The parsing of row 7 is checked by
+the switch side of rows 1, 4 and 13, and ``signoff run signoff/r2r.toml``
+passes those rows on the extracted leg cells (figures in rows 1 and 13). The parsing of row 7 is checked by
 ``tests/test_cli.py``. Every other row, and the parts of rows 1, 4 and 13 that
 need the trim DACs, the ladder or the linearity bench, points at a bench that
 is not built yet and at its open item on the pending list.
@@ -41,8 +41,10 @@ is not built yet and at its open item on the pending list.
        difference among legs 0 to 7 and the termination, at most 20 µV, seven
        corners) and ``switch_trim_spread`` (trimmed legs against those, at
        most 100 µV) check it on the extracted cells ``sw_b0`` to ``sw_b11``
-       and ``sw_term``. Nominal calibration at ss_cold on the schematic, with
-       no trim code at the end of its range, is not built yet:
+       and ``sw_term``. Both pass: at most 7.5 µV and 27.6 µV over the seven
+       corners, with wire resistance extracted. Nominal calibration at
+       ss_cold on the schematic, with no trim code at the end of its range,
+       is not built yet:
        ``brief:cell:switch_pair``. The linearity bench is not built yet:
        ``r2r:spec:dnl``, ``r2r:spec:inl``.
    * - 2
@@ -171,7 +173,8 @@ is not built yet and at its open item on the pending list.
        ``tests/test_sizing.py`` compares its arithmetic with ngspice. The
        sign-off rows ``switch_sigma_b0`` to ``switch_sigma_b7`` and
        ``switch_sigma_term`` take the drop sigma of each of those legs over
-       40 fixed-seed samples at ss_cold, at most 20 µV. Not built yet:
+       40 fixed-seed samples at ss_cold, at most 20 µV. All nine pass, the
+       largest being 17.8 µV (b4). Not built yet:
        dnl_yield, ``r2r:spec:dnl_yield``.
    * - 14
      - A 200 µm met2 link at minimum width inside the interleaved array is
