@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Spread figures of the switch_drop bench, from the drops that ngspice wrote to run.log."""
 
-import math
 import os
 import re
 import sys
@@ -10,11 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from wader.figures import FigureError, parse_figures  # noqa: E402
 from wader.legs import LEGS  # noqa: E402
 
 TRIMMED = ("b8", "b9", "b10", "b11")
 STATES = ("drop", "vcm_drop")
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S*)\s*$")
 
 # An op that needed the transient fallback can be off by tens of uV
 FALLBACK = re.compile(r"source stepping failed|transient op", re.IGNORECASE)
@@ -31,26 +30,13 @@ def read_drops(text, legs):
         raise DropError(f"the operating point did not converge: ngspice says {fallback.group(0)!r}")
 
     wanted = {f"{state}_{leg}_uv": (state, leg) for state in STATES for leg in legs}
+    try:
+        printed = parse_figures(text, list(wanted), source="run.log")
+    except FigureError as error:
+        raise DropError(str(error)) from None
     drops = {state: {} for state in STATES}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in wanted:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise DropError(f"unreadable figure: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise DropError(f"figure is not finite: {line.strip()!r}")
-        state, leg = wanted[name]
-        if leg in drops[state]:
-            raise DropError(f"figure {name} printed twice")
-        drops[state][leg] = number
-
-    missing = [name for name, (state, leg) in wanted.items() if leg not in drops[state]]
-    if missing:
-        raise DropError(f"run.log holds no {', '.join(missing)}")
+    for name, (state, leg) in wanted.items():
+        drops[state][leg] = printed[name]
     return drops
 
 

@@ -1,7 +1,6 @@
 """Unit resistance of the array ra from the ra_unit testbench, against the hand value."""
 
 import importlib.util
-import math
 import os
 import re
 import shutil
@@ -11,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from wader import resarray
+from wader.figures import FigureError, parse_figures
 from wader.hand import unit_resistance
 from wader.tech import model_library
 
@@ -26,35 +26,11 @@ NGSPICE_VERSION = "ngspice-45"
 # ngspice settings of the sign-off runs
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (.*)$")
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 
-class OutputError(ValueError):
-    pass
-
-
-def parse_figures(text, names):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number = float(value)
-        except ValueError:
-            raise OutputError(f"unreadable figure: {line.strip()!r}") from None
-        if not math.isfinite(number):
-            raise OutputError(f"figure is not finite: {line.strip()!r}")
-        if name in figures:
-            raise OutputError(f"figure {name} printed twice")
-        figures[name] = number
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise OutputError(f"ngspice printed no {', '.join(missing)}")
-    return figures
+# a failed run is reported like a garbled figure
+OutputError = FigureError
 
 
 def within(measured, expected, tolerance=TOLERANCE):
@@ -152,20 +128,6 @@ def test_tolerance_edges():
     assert not within(expected * 1.006, expected)
     assert not within(expected / 1.006, expected)
     assert not within(expected * 2, expected)
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    "Circuit: * ra_unit\nNo. of Data Rows : 1\n",
-    "r_ohm = \nmatch_pct = 0\n",
-    "r_ohm = 1.99e+0x4\nmatch_pct = 0\n",
-    "r_ohm = nan\nmatch_pct = 0\n",
-    "r_ohm = 19970\nr_ohm = 19970\nmatch_pct = 0\n",
-    "match_pct = 0\n",
-])
-def test_parser_rejects_bad_output(text):
-    with pytest.raises(OutputError):
-        parse_figures(text, ("r_ohm", "match_pct"))
 
 
 def test_failed_run_raises(tmp_path):

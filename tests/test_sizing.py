@@ -142,20 +142,6 @@ def test_bad_sigma(sigma):
         sizing.match_stack(0, sigma, 900.0)
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "Circuit: * finger R*W and 2R\nNo. of Data Rows : 1\n",
-    "i(vm0) = \ni(vres) = 1e-05\n",
-    "i(vm0) = 4.5e-0x8\ni(vres) = 1e-05\n",
-    "i(vm0) = nan\ni(vres) = 1e-05\n",
-    "i(vm0) = 4.5e-08\ni(vm0) = 4.5e-08\ni(vres) = 1e-05\n",
-    "i(vres) = 1e-05\n",
-])
-def test_garbled_output(text):
-    with pytest.raises(ValueError):
-        sizing.parse_figures(text, ["i(vm0)", "i(vres)"])
-
-
 def test_failed_run_raises():
     deck = "* broken\nx1 a 0 no_such_subckt\nvm0 a 0 0\n.control\nop\nprint i(vm0)\n.endc\n.end\n"
     with pytest.raises(ValueError, match="ngspice"):
