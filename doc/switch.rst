@@ -649,3 +649,57 @@ scatter of a 40-sample estimate. An earlier table, sized for 20 µV instead of
 16 µV (a 13.305 µm finger at 744.75 µV), put b4 and b6 at 21.8 and 22.4 µV in
 the same bench at ss and -20 °C, which is why the search now aims at 16 µV. One extracted sample
 takes about 1.2 s in ngspice.
+
+Crossings
+~~~~~~~~~
+
+The drop testbench was also run once, outside CI, at the crossings that the
+specification's ranges allow, with ``signoff sim benches/crossings.toml
+switch_drop --corner NAME`` on the extracted cells. ``benches/crossings.toml``
+adds the corners below to the locked ones. The low supply is 1.08 V, which
+only weakens the NMOS half of each switch, and the resistor corners move every
+leg current by the same factor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - b0
+     - b7
+     - b11
+     - Spread b0 to b7, term
+     - Trimmed against untrimmed
+   * - ff, 85 °C, 1.08 V
+     - 101.94 µV
+     - 109.68 µV
+     - 127.34 µV
+     - 7.74 µV
+     - 25.43 µV
+   * - ss, -20 °C, 1.08 V
+     - 670.63 µV
+     - 678.23 µV
+     - 695.70 µV
+     - 7.60 µV
+     - 25.13 µV
+   * - ff, 85 °C, resistors high
+     - 68.41 µV
+     - 73.19 µV
+     - 91.26 µV
+     - 4.78 µV
+     - 22.86 µV
+   * - ss, -20 °C, resistors low
+     - 756.30 µV
+     - 764.29 µV
+     - 782.99 µV
+     - 7.99 µV
+     - 26.75 µV
+   * - ss, -20 °C, resistors high
+     - 567.15 µV
+     - 573.43 µV
+     - 587.44 µV
+     - 6.28 µV
+     - 20.33 µV
+
+Every crossing keeps both rows and the 1 mV drop budget. The largest drop is
+783 µV in b11 with low resistors at ss and -20 °C, where every leg carries
+about 14 % more current.
