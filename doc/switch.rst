@@ -702,4 +702,4 @@ leg current by the same factor.
 
 Every crossing keeps both rows and the 1 mV drop budget. The largest drop is
 783 µV in b11 with low resistors at ss and -20 °C, where every leg carries
-about 14 % more current.
+about 17 % more current.
