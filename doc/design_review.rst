@@ -174,7 +174,7 @@ is not built yet and at its open item on the pending list.
        sign-off rows ``switch_sigma_b0`` to ``switch_sigma_b7`` and
        ``switch_sigma_term`` take the drop sigma of each of those legs over
        40 fixed-seed samples at ss_cold, at most 20 µV. All nine pass, the
-       largest being 17.8 µV (b4). Not built yet:
+       largest being 17.7 µV (b2). Not built yet:
        dnl_yield, ``r2r:spec:dnl_yield``.
    * - 14
      - A 200 µm met2 link at minimum width inside the interleaved array is

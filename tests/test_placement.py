@@ -44,3 +44,23 @@ def test_placement_round_trips_through_json():
     again = places.Placement.from_json(built.to_json())
     assert [(unit.name, unit.group, unit.row, unit.col) for unit in again.units] == \
         [(unit.name, unit.group, unit.row, unit.col) for unit in built.units]
+
+
+# track grid
+
+def test_tracks_from_the_via_landing_rules():
+    from wader.placement import Tracks
+    from wader.tech import TRACK_SPACE, TRACK_WIDTH
+
+    tracks = Tracks(TRACK_WIDTH["met2"], TRACK_SPACE["met2"], origin=1.0)
+    assert TRACK_WIDTH["met2"] == pytest.approx(0.32)
+    assert tracks.pitch == pytest.approx(0.46)
+    assert tracks[2] == pytest.approx(1.92)
+    assert tracks[-1] == pytest.approx(0.54)
+
+    # a wire 0.16 either side of its centre keeps 0.14 from the edge
+    assert tracks.above(1.0) == 1 and tracks[1] - 0.16 >= 1.0 + 0.14
+    assert tracks.above(0.70) == 0 and tracks.above(0.705) == 1
+    assert tracks.below(1.0) == -1 and tracks[-1] + 0.16 <= 1.0 - 0.14
+    assert tracks.below(1.3) == 0 and tracks.below(1.295) == -1
+    assert tracks.reaching(1.46) == 1 and tracks.reaching(1.461) == 2

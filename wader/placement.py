@@ -1,6 +1,7 @@
 """Unit grids with group labels, shared by the GDS and SPICE writers."""
 
 import json
+import math
 from dataclasses import asdict, dataclass, field
 
 DUMMY = "dummy"
@@ -8,6 +9,37 @@ DUMMY = "dummy"
 
 class PlacementError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Tracks:
+    """Centre lines of parallel wires on one metal, a wire and a space apart."""
+    width: float
+    space: float
+    origin: float = 0.0
+
+    @property
+    def pitch(self):
+        return _snap(self.width + self.space)
+
+    def __getitem__(self, index):
+        return _snap(self.origin + index * self.pitch)
+
+    def reaching(self, y):
+        """Index of the lowest track whose centre is at y or above."""
+        return math.ceil((y - self.origin) / self.pitch - 1e-9)
+
+    def above(self, edge):
+        """Index of the lowest track whose wire keeps the space above edge."""
+        return math.ceil((edge + self.space + self.width / 2 - self.origin) / self.pitch - 1e-9)
+
+    def below(self, edge):
+        """Index of the highest track whose wire keeps the space below edge."""
+        return math.floor((edge - self.space - self.width / 2 - self.origin) / self.pitch + 1e-9)
+
+
+def _snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 4)
 
 
 @dataclass

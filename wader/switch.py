@@ -9,7 +9,8 @@ import klayout.db as kdb
 from . import mos
 from .devices import tap_ring
 from .layout import Drawing, on_grid
-from .tech import MOS, RULES as R, mos_subckt
+from .placement import Tracks
+from .tech import MOS, RULES as R, TRACK_SPACE, TRACK_WIDTH, mos_subckt
 
 PORTS = ("leg", "iout", "vcm", "code", "vdd", "vss")
 SWITCH = {"p": "pfet_01v8_lvt", "n": "nfet_01v8_lvt"}
@@ -22,14 +23,15 @@ LENGTH = {"p": 0.35, "n": 0.15}
 GATES = {("p", "iout"): "selb", ("n", "iout"): "sel", ("p", "vcm"): "sel", ("n", "vcm"): "selb"}
 BODY = {"p": "vcm", "n": "vss"}
 
-# met2 buses over a row and the tracks between the rows, on a grid from the via rules
+# Horizontal met2 on one track grid from the cell's origin: code, sel, selb, the jumper
+GATE_TRACKS = Tracks(TRACK_WIDTH["met2"], TRACK_SPACE["met2"])
+# Row buses carry the leg current; at 0.5 um a bus across the widest row stays under 6 ohm
 BUS = 0.5
-BUS_PITCH = 0.8
+BUS_PITCH = BUS + R["m2.2"]
 BUS_SET = 6.0                   # finger height served by one pair of buses
-TRACK = 0.3
-TRACK_PITCH = 0.7
-STRAP = 0.6                     # met3 straps of leg, iout and vcm
-STRAP_SPACE = 1.2
+# Vertical met3 straps of leg, iout and vcm, on a grid centred on the leg column
+STRAPS = Tracks(0.6, TRACK_SPACE["met3"])
+STRAP = STRAPS.width
 RING = 0.41
 WELL_CLEAR = 0.4                # diffusion to the inner edge of the n-well's ntap ring
 OUTER_CLEAR = 0.5
@@ -163,8 +165,9 @@ def _draw(drawing, top, leg, rows):
     nrow = lift(nrow, bar)
     stack = _driver_stack(nrow.diff.top + bar + R["lvtn.4b"])
     track_sel, track_selb = stack["sel"], stack["selb"]
-    # the driver nmos keeps its nsdm clear of the ring's, which is the larger of the two spacings
-    ring_bottom = on_grid(max(track_selb + TRACK / 2 + 0.7,
+    # the jumper track sits above selb, and the driver nmos keeps its nsdm clear of the ring's
+    jumper = GATE_TRACKS[stack["sel_index"] + 2]
+    ring_bottom = on_grid(max(jumper + TRACK_WIDTH["met1"] / 2 + R["m1.2"],
                               stack["n_top"] + 2 * R["nsd.5a"] + R["psd.2"] + 0.05))
     p_bottom = on_grid(ring_bottom + RING + 0.3 + bar)
     prow = lift(prow, p_bottom)
@@ -193,12 +196,13 @@ def _draw(drawing, top, leg, rows):
 
     straps = _buses_and_straps(drawing, top, leg, nrow, prow)
     _well_tie(drawing, top, straps["vcm"], well_ring, prow)
-    right_end, stubs = _gate_routes(drawing, top, combs, straps, well_ring, track_sel, track_selb)
+    right_end, stubs = _gate_routes(drawing, top, combs, track_sel, track_selb, jumper)
     driver_left = _drivers(drawing, top, stack, min(stubs) - 0.8)
 
     # tracks from the drivers to the last comb
+    half = TRACK_WIDTH["met2"] / 2
     for track, start in ((track_sel, driver_left["sel"]), (track_selb, driver_left["selb"])):
-        drawing.box(top, "met2", start - TRACK / 2, track - TRACK / 2, right_end, track + TRACK / 2)
+        drawing.box(top, "met2", start - half, track - half, right_end, track + half)
 
     # outer ptap ring on vss
     inside = kdb.DBox()
@@ -210,14 +214,14 @@ def _draw(drawing, top, leg, rows):
     ring = tap_ring(drawing, top, inside, "ptap", RING)
     vss_x, vss_y = driver_left["vss"]
     ring_x = on_grid(ring.met1_sides[2].center().x)
-    drawing.box(top, "met2", ring_x - TRACK / 2, vss_y - TRACK / 2, vss_x, vss_y + TRACK / 2)
+    drawing.box(top, "met2", ring_x - half, vss_y - half, vss_x, vss_y + half)
     mos.via1(drawing, top, ring_x, vss_y, met1=False)
     vss = ring.met1_sides[0]
     drawing.pin(top, "met1", "vss", kdb.DBox(vss.center().x - 0.5, vss.bottom, vss.center().x + 0.5, vss.top))
     code_y = driver_left["code_y"]
-    drawing.pin(top, "met2", "code", kdb.DBox(ring.inner.left + 0.2, code_y - 0.16,
-                                             ring.inner.left + 0.8, code_y + 0.16))
-    drawing.box(top, "met2", ring.inner.left + 0.2, code_y - 0.16, driver_left["code_x"], code_y + 0.16)
+    drawing.pin(top, "met2", "code", kdb.DBox(ring.inner.left + 0.2, code_y - half,
+                                             ring.inner.left + 0.8, code_y + half))
+    drawing.box(top, "met2", ring.inner.left + 0.2, code_y - half, driver_left["code_x"], code_y + half)
 
 
 def _lifted(row, dy):
@@ -234,11 +238,11 @@ def _bus_centres(row):
 
 def _buses_and_straps(drawing, top, leg, nrow, prow):
     """Met2 buses over each row, joined between the rows by met3 straps."""
-    straps = {"leg": 0.0}
+    straps = {"leg": STRAPS[0]}
     for name, sign in (("iout", -1), ("vcm", 1)):
         ends = [x for net, x in prow.columns + nrow.columns if net == name]
-        middle = sum(ends) / len(ends)
-        straps[name] = on_grid(sign * max(abs(middle), STRAP + STRAP_SPACE))
+        middle = abs(sum(ends) / len(ends))
+        straps[name] = STRAPS[sign * max(2, STRAPS.reaching(middle))]
 
     spans = {name: [] for name in straps}
     for row in (nrow, prow):
@@ -270,37 +274,37 @@ def _well_tie(drawing, top, x, ring, prow):
     drawing.box(top, "met3", x - STRAP / 2, prow.diff.center().y, x + STRAP / 2, y + 0.2)
 
 
-def _gate_routes(drawing, top, combs, straps, ring, track_sel, track_selb):
-    """Comb bars to the sel and selb tracks; returns the right end of the tracks."""
-    ring_low = ring.outer.bottom
+def _gate_routes(drawing, top, combs, track_sel, track_selb, jumper):
+    """Comb bars to the sel and selb tracks; returns the right end of the tracks and the stubs."""
+    half = TRACK_WIDTH["met2"] / 2
     ends = []
 
     # pmos iout comb (selb): met2 straight down over the ring into the selb track
     bar = combs[("p", "iout")]
     x = on_grid(bar.center().x)
     mos.via1(drawing, top, x, bar.center().y)
-    drawing.box(top, "met2", x - TRACK / 2, track_selb, x + TRACK / 2, bar.center().y)
+    drawing.box(top, "met2", x - half, track_selb, x + half, bar.center().y)
     ends.append(x)
 
     # pmos vcm comb (sel): met2 over the ring, then a met1 jumper under the selb track
     bar = combs[("p", "vcm")]
     x = on_grid(bar.center().x)
-    jump_y = on_grid(ring_low - 0.14 - 0.16)
     mos.via1(drawing, top, x, bar.center().y)
-    drawing.box(top, "met2", x - TRACK / 2, jump_y, x + TRACK / 2, bar.center().y)
-    mos.via1(drawing, top, x, jump_y)
-    drawing.box(top, "met1", x - 0.16, track_sel, x + 0.16, jump_y)
+    drawing.box(top, "met2", x - half, jumper, x + half, bar.center().y)
+    mos.via1(drawing, top, x, jumper)
+    drawing.box(top, "met1", x - half, track_sel, x + half, jumper)
     mos.via1(drawing, top, x, track_sel)
     ends.append(x)
 
-    # nmos combs: met1 up into their tracks; the selb stub keeps clear of the jumper
+    # nmos combs: met1 up into their tracks; the selb stub keeps a met1 pitch from the jumper
+    pitch = TRACK_WIDTH["met1"] + TRACK_SPACE["met1"]
     for name, track in (("iout", track_sel), ("vcm", track_selb)):
         bar = combs[("n", name)]
         x = on_grid(bar.center().x)
-        if name == "vcm" and abs(x - ends[1]) < 0.6:
-            x = on_grid(max(x, ends[1] + 0.6))
-            drawing.box(top, "met1", bar.left, bar.bottom, x + 0.16, bar.top)
-        drawing.box(top, "met1", x - 0.16, bar.center().y, x + 0.16, track)
+        if name == "vcm" and abs(x - ends[1]) < pitch:
+            x = on_grid(max(x, ends[1] + pitch))
+            drawing.box(top, "met1", bar.left, bar.bottom, x + half, bar.top)
+        drawing.box(top, "met1", x - half, bar.center().y, x + half, track)
         mos.via1(drawing, top, x, track)
         ends.append(x)
     return max(ends) + 0.3, ends
@@ -311,21 +315,21 @@ def _driver_stack(floor):
 
     The block is flipped against the switch rows: its pmos sits low, next to the
     switch nmos, and its nmos high, so its n-well stays clear of the switch well.
+    Its met2 and the gate heads on its wires stand on the cell's gate tracks.
     """
+    tracks = GATE_TRACKS
     well = on_grid(floor + 0.4)
     ring = on_grid(well + R["difftap.10"])
     p_bottom = on_grid(ring + RING + 0.4)
     p_top = on_grid(p_bottom + DRIVER["p"][1])
-    p_heads = on_grid(p_top + POLY_CONTACT_CLEAR + LICONHALF)
-    ring_top = on_grid(p_heads + LICONHALF + R["licon.8a"] + 0.15)
-    sel = on_grid(ring_top + RING + 0.5)
-    selb = on_grid(sel + TRACK_PITCH)
-    link = on_grid(selb + 0.5)
-    code = on_grid(link + 0.45)
+    heads = tracks.reaching(p_top + POLY_CONTACT_CLEAR + LICONHALF)
+    ring_top = on_grid(tracks[heads] + LICONHALF + R["licon.8a"] + 0.15)
+    sel = tracks.above(ring_top + RING)
+    code = tracks[sel + 3]
     n_bottom = on_grid(code + LICONHALF + POLY_CONTACT_CLEAR)
-    return {"well": well, "ring": ring, "p_bottom": p_bottom, "p_heads": p_heads, "ring_top": ring_top,
-            "sel": sel, "selb": selb, "link": link, "code": code, "n_bottom": n_bottom,
-            "n_top": on_grid(n_bottom + DRIVER["n"][1])}
+    return {"well": well, "ring": ring, "p_bottom": p_bottom, "p_heads": tracks[heads], "ring_top": ring_top,
+            "sel_index": sel, "sel": tracks[sel], "selb": tracks[sel + 1], "link": tracks[sel + 2],
+            "code": code, "n_bottom": n_bottom, "n_top": on_grid(n_bottom + DRIVER["n"][1])}
 
 
 def _drivers(drawing, top, stack, right):

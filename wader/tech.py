@@ -145,6 +145,14 @@ MOS = {
 def mos_subckt(device):
     return f"sky130_fd_pr__{device}"
 
+# A track is wide enough to land a via with the adjacent-side enclosure all round
+TRACK_WIDTH = {
+    "met1": RULES["via.1a"] + 2 * RULES["via.5a"],
+    "met2": RULES["via.1a"] + 2 * RULES["m2.5"],
+    "met3": RULES["via2.1a"] + 2 * RULES["m3.4"],
+}
+TRACK_SPACE = {"met1": RULES["m1.2"], "met2": RULES["m2.2"], "met3": RULES["m3.2"]}
+
 # Slotted contacts allowed in one head of each res_high_po width (rpm.1g to rpm.1k)
 RES_HEAD_CONTACTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
 
