@@ -489,56 +489,56 @@ bounding boxes of the same GDS. No corner applies to these figures.
      - Area
    * - sw_b0
      - 72
-     - 24.860 × 36.915 µm
-     - 917.71 µm²
+     - 24.860 × 36.825 µm
+     - 915.47 µm²
    * - sw_b1
      - 40
-     - 15.990 × 36.915 µm
-     - 590.27 µm²
+     - 15.990 × 36.825 µm
+     - 588.83 µm²
    * - sw_b2
      - 24
-     - 12.390 × 36.915 µm
-     - 457.38 µm²
+     - 12.390 × 36.825 µm
+     - 456.26 µm²
    * - sw_b3
      - 40
-     - 16.035 × 36.915 µm
-     - 591.93 µm²
+     - 16.035 × 36.825 µm
+     - 590.49 µm²
    * - sw_b4
      - 24
-     - 12.435 × 36.915 µm
-     - 459.04 µm²
+     - 12.435 × 36.825 µm
+     - 457.92 µm²
    * - sw_b5
      - 40
-     - 16.125 × 36.915 µm
-     - 595.25 µm²
+     - 16.125 × 36.825 µm
+     - 593.80 µm²
    * - sw_b6
      - 24
-     - 12.525 × 36.915 µm
-     - 462.36 µm²
+     - 12.525 × 36.825 µm
+     - 461.23 µm²
    * - sw_b7
      - 40
-     - 16.305 × 36.915 µm
-     - 601.90 µm²
+     - 16.305 × 36.825 µm
+     - 600.43 µm²
    * - sw_b8
      - 16
-     - 10.635 × 193.990 µm
-     - 2,063.1 µm²
+     - 10.635 × 193.980 µm
+     - 2,063.0 µm²
    * - sw_b9
      - 20
-     - 11.580 × 253.820 µm
-     - 2,939.2 µm²
+     - 11.580 × 254.110 µm
+     - 2,942.6 µm²
    * - sw_b10
      - 32
-     - 14.415 × 253.820 µm
-     - 3,658.8 µm²
+     - 14.415 × 254.110 µm
+     - 3,663.0 µm²
    * - sw_b11
      - 56
-     - 20.720 × 253.820 µm
-     - 5,259.2 µm²
+     - 20.720 × 254.110 µm
+     - 5,265.2 µm²
    * - sw_term
      - 72
-     - 24.860 × 36.915 µm
-     - 917.71 µm²
+     - 24.860 × 36.825 µm
+     - 915.47 µm²
    * - one ladder
      - 500
      -
@@ -546,7 +546,7 @@ bounding boxes of the same GDS. No corner applies to these figures.
    * - both ladders
      - 1,000
      -
-     - 39,028 µm²
+     - 39,027 µm²
 
 The drawn cells come to about twice the row estimate of the sizing (18,836 µm²
 for both ladders) and 2.6 times the 15,000 µm² switch budget in the Wader
@@ -593,44 +593,44 @@ wiring adds up to the leg current times a few ohms, which is 0.5 µV in b0,
      - 159.42 µV
      - 166.07 µV
      - 168.21 µV
-     - 184.93 µV
-     - 6.66 µV
-     - 25.54 µV
+     - 184.92 µV
+     - 6.65 µV
+     - 25.53 µV
    * - tt, -20 °C
      - 241.99 µV
      - 249.44 µV
      - 252.51 µV
-     - 269.55 µV
-     - 7.46 µV
-     - 27.60 µV
+     - 269.53 µV
+     - 7.45 µV
+     - 27.58 µV
    * - tt, 85 °C
      - 114.20 µV
      - 120.51 µV
      - 122.22 µV
-     - 138.98 µV
+     - 138.97 µV
      - 6.31 µV
-     - 24.80 µV
+     - 24.79 µV
    * - ss, -20 °C
      - 645.27 µV
      - 652.27 µV
      - 651.14 µV
-     - 668.21 µV
+     - 668.20 µV
      - 7.00 µV
-     - 23.00 µV
+     - 22.99 µV
    * - ss, 85 °C
      - 175.03 µV
-     - 182.23 µV
-     - 183.11 µV
-     - 199.41 µV
+     - 182.22 µV
+     - 183.10 µV
+     - 199.39 µV
      - 7.19 µV
-     - 24.40 µV
+     - 24.39 µV
    * - ff, -20 °C
      - 128.74 µV
      - 135.14 µV
-     - 138.29 µV
-     - 155.42 µV
-     - 6.41 µV
-     - 26.71 µV
+     - 138.28 µV
+     - 155.41 µV
+     - 6.40 µV
+     - 26.70 µV
    * - ff, 85 °C
      - 77.93 µV
      - 83.31 µV
@@ -642,12 +642,15 @@ wiring adds up to the leg current times a few ohms, which is 0.5 µV in b0,
 Our own binding rows hold the spread to 20 µV and the trimmed legs to 100 µV at
 every corner, and both pass. The two sides of a pair agree within 0.3 µV in
 every nominal run. Over 40 fixed-seed samples at ss and -20 °C the drop sigma
-is 7.26 µV (b0), 9.89 (b1), 16.19 (b2), 13.01 (b3), 17.77 (b4), 10.95 (b5),
-13.61 (b6), 10.87 (b7) and 6.84 µV (``term``), all within the 20 µV row. Note
-that b4 sits at 17.8 µV against its design figure of 16.0 µV, which is the
-scatter of a 40-sample estimate. An earlier table, sized for 20 µV instead of
-16 µV (a 13.305 µm finger at 744.75 µV), put b4 and b6 at 21.8 and 22.4 µV in
-the same bench at ss and -20 °C, which is why the search now aims at 16 µV. One extracted sample
+is 9.16 µV (b0), 13.51 (b1), 17.66 (b2), 12.09 (b3), 15.37 (b4), 10.08 (b5),
+16.50 (b6), 10.65 (b7) and 9.51 µV (``term``), all within the 20 µV row. A sigma from 40 samples is
+only good to about 11 %, and the figures show it. An earlier revision of the
+same cells, with the same devices but drawn with other bus spacings, gave
+7.26, 9.89, 16.19, 13.01, 17.77, 10.95, 13.61, 10.87 and 6.84 µV, because
+extraction numbers the devices differently and each draws another random
+offset. An earlier table, sized for 20 µV instead of 16 µV (a 13.305 µm finger
+at 744.75 µV), put b4 and b6 at 21.8 and 22.4 µV in the same bench at ss and
+-20 °C, which is why the search now aims at 16 µV. One extracted sample
 takes about 1.2 s in ngspice.
 
 Crossings
@@ -672,15 +675,15 @@ leg current by the same factor.
    * - ff, 85 °C, 1.08 V
      - 101.94 µV
      - 109.68 µV
-     - 127.34 µV
+     - 127.33 µV
      - 7.74 µV
-     - 25.43 µV
+     - 25.42 µV
    * - ss, -20 °C, 1.08 V
      - 670.63 µV
      - 678.23 µV
-     - 695.70 µV
-     - 7.60 µV
-     - 25.13 µV
+     - 695.69 µV
+     - 7.59 µV
+     - 25.12 µV
    * - ff, 85 °C, resistors high
      - 68.41 µV
      - 73.19 µV
@@ -690,15 +693,15 @@ leg current by the same factor.
    * - ss, -20 °C, resistors low
      - 756.30 µV
      - 764.29 µV
-     - 782.99 µV
-     - 7.99 µV
-     - 26.75 µV
+     - 782.97 µV
+     - 7.98 µV
+     - 26.73 µV
    * - ss, -20 °C, resistors high
      - 567.15 µV
-     - 573.43 µV
-     - 587.44 µV
-     - 6.28 µV
-     - 20.33 µV
+     - 573.42 µV
+     - 587.43 µV
+     - 6.27 µV
+     - 20.32 µV
 
 Every crossing keeps both rows and the 1 mV drop budget. The largest drop is
 783 µV in b11 with low resistors at ss and -20 °C, where every leg carries
