@@ -158,11 +158,10 @@ def generate(name, out_dir, leg):
 
 def _draw(drawing, top, leg, rows):
     nrow, prow = rows["n"], rows["p"]
-    lift = lambda row, dy: _lifted(row, dy)
 
     # vertical stack: nmos row, its combs, the drivers with the gate tracks, ntap ring, pmos combs, pmos row
     bar = mos.BAR_GAP + mos.BAR
-    nrow = lift(nrow, bar)
+    nrow = _lifted(nrow, bar)
     stack = _driver_stack(nrow.diff.top + bar + R["lvtn.4b"])
     track_sel, track_selb = stack["sel"], stack["selb"]
     # the jumper track sits above selb, and the driver nmos keeps its nsdm clear of the ring's
@@ -170,7 +169,7 @@ def _draw(drawing, top, leg, rows):
     ring_bottom = on_grid(max(jumper + TRACK_WIDTH["met1"] / 2 + R["m1.2"],
                               stack["n_top"] + 2 * R["nsd.5a"] + R["psd.2"] + 0.05))
     p_bottom = on_grid(ring_bottom + RING + 0.3 + bar)
-    prow = lift(prow, p_bottom)
+    prow = _lifted(prow, p_bottom)
 
     for row in (nrow, prow):
         mos.draw_row(drawing, top, row)
