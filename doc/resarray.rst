@@ -29,13 +29,23 @@ SPICE netlist and ``NAME.json``, which our own rules read back.
 Wiring and ring
 ---------------
 
-Each head is brought out by a straight met2 stub, over the ring, to a met2 pin
-named after the unit and the end (``msb3_a`` at the top, ``msb3_b`` at the
-bottom). With two rows, the upper row leaves upwards and the lower row
-downwards, and the far head of a unit runs on a second track over its own body.
-The channel router will replace the stubs in the ladder core. The array sits in
-a closed ptap ring 1 µm outside the rpm layer, and the ring is the ``vss`` pin
-and the body terminal of every unit.
+Every head is wired by the channel router (see the router notes). A channel
+runs under every row of units and over the last one, so an array of any number
+of rows has one channel more than it has rows. Each head pad reaches its
+channel through a short met1 stub of branch width, and the router takes the
+head on a met1 branch to a met2 trunk. An active head leaves its channel at the
+nearer end, crosses the ring on met2 and ends in a met2 pin named after the
+unit and the end (``msb3_a`` at the top, ``msb3_b`` at the bottom). The heads
+of the dummy units in a channel are one net, which leaves on the left and
+lands on the ring with a via, so every dummy sits at vss. Every channel is as
+tall as the busiest one needs, so the rows keep one pitch. For ``ra`` that is
+19 tracks (18 heads leave at each end, and vss spans the channel), and the
+routing makes the cell 8,802 µm² instead of the 7,453 µm² it had with
+straight stubs.
+
+The array sits in a closed ptap ring 1 µm outside the rpm layer, which also
+encloses the outer channels. The ring is the ``vss`` pin and the body terminal
+of every unit.
 
 Own rules
 ---------

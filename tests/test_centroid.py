@@ -59,10 +59,12 @@ def test_abba_centroids_match_hand_arithmetic(tmp_path):
 
     # Slots from the left are dummy, a, b, b, a, dummy. The body of slot k
     # starts at x = k * 2.0 um and is 1.41 um wide, so its centre is at
-    # k * 2.0 + 0.705.
+    # k * 2.0 + 0.705. The row starts at the placement's origin_y, above the
+    # routing channel, and its body HEAD higher.
     a_x = ((1 * PITCH + WIDTH / 2) + (4 * PITCH + WIDTH / 2)) / 2    # (2.705 + 8.705) / 2
     b_x = ((2 * PITCH + WIDTH / 2) + (3 * PITCH + WIDTH / 2)) / 2    # (4.705 + 6.705) / 2
-    body_y = HEAD + res_length(WIDTH, 20e3) / 2
+    origin_y = json.loads(placement.read_text())["origin_y"]
+    body_y = origin_y + HEAD + res_length(WIDTH, 20e3) / 2
     assert a_x == b_x == pytest.approx(5.705)
 
     assert result.ok, result.lines

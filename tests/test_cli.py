@@ -44,7 +44,7 @@ BAD = {
     "--width": "--dev res_high_po --units 36 --width 1.0",
     "--kit": "--dev res_high_po --units 36 --kit nokit",
     "--groups": "--dev res_high_po --units 36 --centroid --groups msb:20,lsb:17",
-    "--rows": "--dev res_high_po --units 36 --rows 3",
+    "--rows": "--dev res_high_po --units 36 --rows 0",
 }
 
 

@@ -5,17 +5,18 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import placement as places
+from . import router
 from .devices import HEAD, precision_implants, res_high_po, tap_ring
 from .layout import Drawing, on_grid
-from .tech import RULES as R, res_length, res_subckt
+from .mos import via1
+from .tech import RULES as R, TRACK_SPACE, TRACK_WIDTH, res_length, res_subckt
 
 DEFAULT_WIDTH = 1.41
 DEFAULT_OHMS = 20e3
 UNIT_SPACE = 0.59          # pitch of 2 um at the default width
-ROW_GAP = 1.0
 RING_CLEARANCE = 1.0       # rpm edge to the ring's inner edge
-STUB_WIDTH = 0.3
-VIA = R["via.1a"]
+STUB = 0.3                 # head pad to channel edge, more than the met1 space
+END = 1.0                  # outer unit column to the channel's end column
 PIN_LENGTH = 0.5
 
 
@@ -33,8 +34,8 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
              centroid=True, dummies=1, dummy_rows=0, guard="ptap"):
     if units < 1:
         raise places.PlacementError(f"--units: {units} is not a positive count")
-    if rows not in (1, 2):
-        raise places.PlacementError(f"--rows: {rows} rows, allowed: 1, 2")
+    if rows < 1:
+        raise places.PlacementError(f"--rows: {rows} is not a positive count")
     if guard not in ("ptap", "none"):
         raise places.PlacementError(f"--guard: '{guard}', allowed for res_high_po: ptap, none")
     if dummies < 0 or dummy_rows < 0:
@@ -50,31 +51,45 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
     top = drawing.cell(name)
     tag = f"{width:.2f}".replace(".", "p")
     device = res_high_po(drawing, f"{name}_rhp_{tag}", width, length)
-    unit_height = length + 2 * HEAD
     placement.pitch_x = on_grid(width + UNIT_SPACE)
-    placement.pitch_y = on_grid(unit_height + ROW_GAP)
+
+    # route once to size the channels, then place the rows around them
+    channels = _channels(placement, device)
+    tallest = max(router.route(_channel(pins, columns, 0.0, 1000.0)).used for pins, columns in channels)
+    trunk = TRACK_WIDTH["met2"] + TRACK_SPACE["met2"]
+    height = on_grid(tallest * trunk + TRACK_SPACE["met2"])
+    pads = device.top_pad.top - device.bottom_pad.bottom
+    placement.pitch_y = on_grid(pads + 2 * STUB + height)
+    placement.origin_y = on_grid(height + STUB - device.bottom_pad.bottom - HEAD)
 
     for unit in placement.units:
         x, y = placement.position(unit)
         drawing.place(top, device.cell, x, y + HEAD, unit.name)
 
+    unit_height = length + 2 * HEAD
     span_x = (placement.grid_cols - 1) * placement.pitch_x + width
     span_y = (placement.grid_rows - 1) * placement.pitch_y + unit_height
-    poly_box = kdb.DBox(0, 0, span_x, span_y)
+    poly_box = kdb.DBox(0, placement.origin_y, span_x, placement.origin_y + span_y)
     implants = poly_box.enlarged(R["rpm.3"], R["rpm.3"])
     precision_implants(drawing, top, implants)
 
-    if guard == "ptap":
-        ring = tap_ring(drawing, top, implants.enlarged(RING_CLEARANCE, RING_CLEARANCE), "ptap")
-        reach_bottom, reach_top = ring.outer.bottom, ring.outer.top
-        ring_bottom, ring_top = ring.inner.bottom, ring.inner.top
+    routed = []
+    for index, (pins, columns) in enumerate(channels):
+        bottom = on_grid(placement.origin_y + HEAD + device.bottom_pad.bottom - STUB - height
+                         + index * placement.pitch_y)
+        routing = router.route(_channel(pins, columns, bottom, on_grid(bottom + height)))
+        router.draw(drawing, top, routing)
+        routed.append(routing)
+    _stubs(drawing, top, placement, device)
+
+    inner = implants.enlarged(RING_CLEARANCE, RING_CLEARANCE)
+    inner += kdb.DBox(channels[0][1][0] - 0.3, routed[0].channel.bottom - 0.3,
+                      channels[0][1][-1] + 0.3, routed[-1].channel.top + 0.3)
+    ring = tap_ring(drawing, top, inner, "ptap") if guard == "ptap" else None
+    if ring:
         vss = ring.met1_sides[2]
         drawing.pin(top, "met1", "vss", kdb.DBox(vss.left, vss.center().y - 0.5, vss.right, vss.center().y + 0.5))
-    else:
-        reach_bottom = reach_top = None
-        ring_bottom, ring_top = implants.bottom - 0.5, implants.top + 0.5
-
-    _wire(drawing, top, placement, device, ring_bottom, ring_top, reach_bottom, reach_top)
+    _ends(drawing, top, routed, ring, inner)
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -84,46 +99,70 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
     return placement
 
 
-def _wire(drawing, top, placement, device, ring_bottom, ring_top, reach_bottom, reach_top):
-    """Straight met2 stubs from every active head to a pin past the ring.
+def _channels(placement, device):
+    """Pins of every channel, from the one under grid row 0 to the one over the last.
 
-    Dummies are strapped in met1 to the ring, so they sit at vss.
+    Column 0 and the last column are the channel's ends. Each active head leaves
+    by the nearer end, and the dummy heads of a channel join vss, which leaves
+    on the left and lands on the ring.
     """
-    pad_top, pad_bottom = device.top_pad, device.bottom_pad
-    centre = (pad_top.left + pad_top.right) / 2
-    pin_top = (reach_top if reach_top is not None else ring_top) + 0.3
-    pin_bottom = (reach_bottom if reach_bottom is not None else ring_bottom) - 0.3
-    middle = placement.dummy_rows + placement.rows / 2
-    enclosure = R["m2.5"] + VIA / 2
+    pad = (device.top_pad.left + device.top_pad.right) / 2
+    xs = [on_grid(col * placement.pitch_x + pad) for col in range(placement.grid_cols)]
+    columns = [on_grid(xs[0] - END)] + xs + [on_grid(xs[-1] + END)]
+    last = len(columns) - 1
+    channels = [[] for _ in range(placement.grid_rows + 1)]
+    for unit in placement.units:
+        column = unit.col + 1
+        heads = (("top", unit.row + 1, unit_nets(unit)[0]), ("bottom", unit.row, unit_nets(unit)[1]))
+        for edge, index, net in heads:
+            side = "bottom" if edge == "top" else "top"
+            if unit.dummy:
+                channels[index].append(router.Pin("vss", column, side))
+                continue
+            channels[index].append(router.Pin(net, column, side))
+            end = 0 if unit.col < placement.grid_cols / 2 else last
+            channels[index].append(router.Pin(net, end, "end"))
+    for pins in channels:
+        if any(pin.net == "vss" for pin in pins):
+            pins.append(router.Pin("vss", 0, "end"))
+    return [(pins, columns) for pins in channels]
 
+
+def _channel(pins, columns, bottom, top):
+    return router.Channel(columns=columns, bottom=bottom, top=top, pins=pins)
+
+
+def _stubs(drawing, top, placement, device):
+    """Met1 of branch width from every head pad to its channel's edge."""
+    half = TRACK_WIDTH["met1"] / 2
+    pad = (device.top_pad.left + device.top_pad.right) / 2
     for unit in placement.units:
         x, y = placement.position(unit)
-        y += HEAD
-        top_y = y + pad_top.center().y
-        bottom_y = y + pad_bottom.center().y
-        upper = unit.row + 0.5 >= middle
-        if unit.dummy:
-            edge_col = unit.col < placement.dummy_cols or unit.col >= placement.dummy_cols + placement.cols
-            low = ring_bottom if (edge_col or not upper) else y + pad_bottom.bottom
-            high = ring_top if (edge_col or upper) else y + pad_top.top
-            drawing.box(top, "met1", x + centre - STUB_WIDTH / 2, low, x + centre + STUB_WIDTH / 2, high)
-            continue
+        x, y = on_grid(x + pad), y + HEAD
+        drawing.box(top, "met1", x - half, y + device.top_pad.top - 0.1, x + half, y + device.top_pad.top + STUB)
+        drawing.box(top, "met1", x - half, y + device.bottom_pad.bottom - STUB, x + half, y + device.bottom_pad.bottom + 0.1)
 
-        net_a, net_b = unit_nets(unit)
-        if placement.rows == 1:
-            stubs = [(net_a, x + centre, top_y, True), (net_b, x + centre, bottom_y, False)]
-        elif upper:
-            stubs = [(net_a, x + centre - 0.25, top_y, True), (net_b, x + centre + 0.25, bottom_y, True)]
-        else:
-            stubs = [(net_b, x + centre - 0.25, bottom_y, False), (net_a, x + centre + 0.25, top_y, False)]
-        for net, track, via_y, up in stubs:
-            half = VIA / 2
-            drawing.box(top, "via", track - half, via_y - half, track + half, via_y + half)
-            end = pin_top + PIN_LENGTH if up else pin_bottom - PIN_LENGTH
-            start = via_y - enclosure if up else via_y + enclosure
-            drawing.box(top, "met2", track - STUB_WIDTH / 2, start, track + STUB_WIDTH / 2, end)
-            pin_low, pin_high = (pin_top, end) if up else (end, pin_bottom)
-            drawing.pin(top, "met2", net, kdb.DBox(track - STUB_WIDTH / 2, pin_low, track + STUB_WIDTH / 2, pin_high))
+
+def _ends(drawing, top, routed, ring, inner):
+    """Trunks that leave a channel run on out: vss onto the ring, the heads to pins past it."""
+    outer = ring.outer if ring else inner
+    for routing in routed:
+        columns = routing.channel.columns
+        for segment in routing.segments:
+            low, high = routing.span(segment)
+            for end, x, sign in ((segment.left, columns[0], -1), (segment.right, columns[-1], 1)):
+                if end != x:
+                    continue
+                if segment.net == "vss" and ring:
+                    side = ring.met1_sides[2]
+                    centre = on_grid(side.center().x)
+                    drawing.box(top, "met2", centre - 0.2, low, x, high)
+                    via1(drawing, top, centre, on_grid((low + high) / 2), met1=False)
+                    continue
+                edge = outer.left if sign < 0 else outer.right
+                start, stop = edge + sign * 0.3, edge + sign * (0.3 + PIN_LENGTH)
+                drawing.box(top, "met2", min(x, stop), low, max(x, stop), high)
+                drawing.pin(top, "met2", segment.net, kdb.DBox(min(start, stop), low, max(start, stop), high))
 
 
 def netlist(name, placement, width, length):

@@ -40,7 +40,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/r2r.toml`, w
 
 Run as `python3 -m wader ...` in a clone, or as `wader ...` after `pip install -e .`.
 
-The resistor array takes `--width` (a kit width: 0.35, 0.69, 1.41, 2.85 or 5.73 um) and `--length` in um. The defaults, 1.41 um by 85.505 um, give a 20 kOhm unit. `--groups NAME:COUNT,...` labels the units (by default two halves, `msb` and `lsb`), `--centroid` places every group in mirror pairs about the array's centre, `--dummies N` adds N dummy columns on each side, `--dummy-rows N` dummy rows, and `--rows` is 1 or 2. Bad input gets a one-line error that names the option, and nothing is written. The switch pair takes `--width-n` (default half the pfet width), `--length-p` (0.35 um or more) and `--length-n`.
+The resistor array takes `--width` (a kit width: 0.35, 0.69, 1.41, 2.85 or 5.73 um) and `--length` in um. The defaults, 1.41 um by 85.505 um, give a 20 kOhm unit. `--groups NAME:COUNT,...` labels the units (by default two halves, `msb` and `lsb`), `--centroid` places every group in mirror pairs about the array's centre, `--dummies N` adds N dummy columns on each side, `--dummy-rows N` dummy rows, and `--rows N` splits the units into N rows. Every head is wired by the channel router. Bad input gets a one-line error that names the option, and nothing is written. The switch pair takes `--width-n` (default half the pfet width), `--length-p` (0.35 um or more) and `--length-n`.
 
 ## Layout
 
