@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from wader import router
+from wader import router, tech
 from wader.layout import Drawing
 from wader.router import Channel, Pin, RouteError
 from wader.tech import DBU, RULES as R
@@ -209,7 +209,7 @@ def test_current_limits_match_the_kit():
     if not lef.is_file():
         pytest.skip("sky130A tech LEF not installed")
     found = dict(re.findall(r"LAYER (\w+)\b(?:(?!END).)*?DCCURRENTDENSITY AVERAGE ([\d.]+)", lef.read_text(), re.S))
-    for layer, limit in {**router.CURRENT_DENSITY, **router.CUT_CURRENT}.items():
+    for layer, limit in {**tech.CURRENT_DENSITY, **tech.CUT_CURRENT}.items():
         assert float(found[layer]) * 1e-3 == pytest.approx(limit)
 
 

@@ -12,17 +12,11 @@ from dataclasses import dataclass, field
 
 from .layout import contact_row, on_grid
 from .placement import Tracks
-from .tech import GRID, RULES as R, TRACK_SPACE, TRACK_WIDTH
+from .tech import CURRENT_DENSITY, CUT_CURRENT, GRID, RULES as R, TRACK_SPACE, TRACK_WIDTH, WIDE_METAL as WIDE
 
 SIDES = ("top", "bottom", "end")
 TRUNKS = ("met2", "met3")
 
-# Average DC limits at Tj = 90 °C, the DCCURRENTDENSITY figures of the kit's sky130_fd_sc_hd tech LEF
-CURRENT_DENSITY = {"met1": 2.8e-3, "met2": 2.8e-3, "met3": 6.8e-3}   # A per um of width
-CUT_CURRENT = {"via": 0.29e-3, "via2": 0.48e-3}                      # A per cut
-
-# At 3 um and over the wide-metal spacing applies (m1.3ab, m2.3ab, m3.3cd), which the track grid does not keep
-WIDE = 3.0
 
 # Cut size, spacing, border from the junction's left and right sides, border from the trunk's edges.
 # Left and right meet the adjacent-sides rules (via.5a, m2.5, via2.5), so the trunk's

@@ -153,6 +153,13 @@ TRACK_WIDTH = {
 }
 TRACK_SPACE = {"met1": RULES["m1.2"], "met2": RULES["m2.2"], "met3": RULES["m3.2"]}
 
+# Average DC limits at Tj = 90 C, the DCCURRENTDENSITY figures of the kit's sky130_fd_sc_hd tech LEF
+CURRENT_DENSITY = {"met1": 2.8e-3, "met2": 2.8e-3, "met3": 6.8e-3}   # A per um of width
+CUT_CURRENT = {"via": 0.29e-3, "via2": 0.48e-3}                      # A per cut
+
+# From 3 um of width the wide-metal spacing applies (m1.3ab, m2.3ab, m3.3cd), which track grids do not keep
+WIDE_METAL = 3.0
+
 # Slotted contacts allowed in one head of each res_high_po width (rpm.1g to rpm.1k)
 RES_HEAD_CONTACTS = {0.35: 1, 0.69: 1, 1.41: 2, 2.85: 4, 5.73: 8}
 
