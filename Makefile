@@ -15,7 +15,12 @@ RESARRAY := $(PYTHON) -m wader prim resarray --dev res_high_po
 LEGS := b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 term
 SWITCHES := $(foreach leg,$(LEGS),build/sw_$(leg)/sw_$(leg).gds)
 
-cells: build/ra/ra.gds build/ra_rows/ra_rows.gds build/ra_narrow/ra_narrow.gds build/ra_wide/ra_wide.gds $(SWITCHES)
+cells: build/ra/ra.gds build/ra_rows/ra_rows.gds build/ra_narrow/ra_narrow.gds build/ra_wide/ra_wide.gds \
+	build/ra_ladder/ra_ladder.gds $(SWITCHES)
+
+# both ladders' resistors, interleaved and wired by the router
+build/ra_ladder/ra_ladder.gds: $(STAMP) $(SOURCES)
+	$(PYTHON) -m wader prim ladderarray --dev res_high_po -o build/ra_ladder
 
 # one switch pair for every leg of a ladder, sized by wader/legs.py
 define SWITCH_RULE
@@ -38,7 +43,7 @@ build/ra_wide/ra_wide.gds: $(STAMP) $(SOURCES)
 	$(RESARRAY) --units 4 --width 5.73 --length 10 --centroid --guard ptap -o build/ra_wide
 
 rules: cells
-	for cell in ra ra_rows ra_narrow ra_wide; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
+	for cell in ra ra_rows ra_narrow ra_wide ra_ladder; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
 
 signoff: cells
 	signoff run signoff/r2r.toml

@@ -89,6 +89,13 @@ def build_parser():
     array.add_argument("--kit", default=KIT)
     array.add_argument("-o", "--out", required=True)
 
+    ladder_array = kinds.add_parser("ladderarray", help="the resistor units of both ladders, wired")
+    ladder_array.add_argument("--dev", required=True, help="res_high_po")
+    ladder_array.add_argument("--width", type=positive_float(), default=1.41, help="um, a kit width")
+    ladder_array.add_argument("--length", type=positive_float(), help="um; default gives 20 kOhm")
+    ladder_array.add_argument("--kit", default=KIT)
+    ladder_array.add_argument("-o", "--out", required=True)
+
     pair = kinds.add_parser("switch", help="lvt switch pair of one ladder leg")
     pair.add_argument("--dev", default=SWITCH_DEVICES, help=f"the pair's devices, {SWITCH_DEVICES}")
     pair.add_argument("--leg", help="a leg of the sized ladder (b0 to b11, term); sets the other sizes")
@@ -138,6 +145,20 @@ def resarray(args):
     out = writable(args.out)
     generator.generate(out.name, out, args.units, args.width, args.length, args.rows, groups,
                        args.centroid, args.dummies, args.dummy_rows, args.guard)
+    print(f"wader: wrote {out / out.name}.gds, .spice and .json")
+    return 0
+
+
+def ladderarray(args):
+    from . import ladder_array as generator
+    from .devices import check_width
+
+    kit_path(args.kit)
+    if args.dev != RES_HIGH_PO["device"]:
+        raise UsageError(f"--dev: unknown device '{args.dev}', allowed: {RES_HIGH_PO['device']}")
+    check_width(args.width)
+    out = writable(args.out)
+    generator.generate(out.name, out, args.width, args.length)
     print(f"wader: wrote {out / out.name}.gds, .spice and .json")
     return 0
 
@@ -209,6 +230,8 @@ def main(argv=None):
             return resarray(args)
         if args.command == "prim" and args.primitive == "switch":
             return switch(args)
+        if args.command == "prim" and args.primitive == "ladderarray":
+            return ladderarray(args)
         if args.command == "check":
             return check(args)
         call = f"{args.command} {args.primitive}" if args.command == "prim" else args.command

@@ -52,9 +52,28 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
     tag = f"{width:.2f}".replace(".", "p")
     device = res_high_po(drawing, f"{name}_rhp_{tag}", width, length)
     placement.pitch_x = on_grid(width + UNIT_SPACE)
+    heads = {unit.name: unit_nets(unit) for unit in placement.active()}
+    middle = placement.grid_cols / 2
+    exits = {net: "left" if unit.col < middle else "right"
+             for unit in placement.active() for net in unit_nets(unit)}
+    draw_array(drawing, top, placement, device, heads, exits, guard)
 
-    # route once to size the channels, then place the rows around them
-    channels = _channels(placement, device)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    drawing.write(out_dir / f"{name}.gds")
+    (out_dir / f"{name}.spice").write_text(netlist(name, placement, width, length))
+    (out_dir / f"{name}.json").write_text(placement.to_json() + "\n")
+    return placement
+
+
+def draw_array(drawing, top, placement, device, heads, exits, guard="ptap"):
+    """Place the units, route every head in the channels around the rows, and ring the array.
+
+    heads gives each active unit its (top, bottom) nets. exits sends a net out
+    of the array at the "left" or "right" end of its channel, or "through" the
+    outer edge of an outer channel at its own column.
+    """
+    channels = _channels(placement, device, heads, exits)
     tallest = max(router.route(_channel(pins, columns, 0.0, 1000.0)).used for pins, columns in channels)
     trunk = TRACK_WIDTH["met2"] + TRACK_SPACE["met2"]
     height = on_grid(tallest * trunk + TRACK_SPACE["met2"])
@@ -66,8 +85,8 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
         x, y = placement.position(unit)
         drawing.place(top, device.cell, x, y + HEAD, unit.name)
 
-    unit_height = length + 2 * HEAD
-    span_x = (placement.grid_cols - 1) * placement.pitch_x + width
+    unit_height = device.length + 2 * HEAD
+    span_x = (placement.grid_cols - 1) * placement.pitch_x + device.width
     span_y = (placement.grid_rows - 1) * placement.pitch_y + unit_height
     poly_box = kdb.DBox(0, placement.origin_y, span_x, placement.origin_y + span_y)
     implants = poly_box.enlarged(R["rpm.3"], R["rpm.3"])
@@ -85,43 +104,45 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
     inner = implants.enlarged(RING_CLEARANCE, RING_CLEARANCE)
     inner += kdb.DBox(channels[0][1][0] - 0.3, routed[0].channel.bottom - 0.3,
                       channels[0][1][-1] + 0.3, routed[-1].channel.top + 0.3)
-    ring = tap_ring(drawing, top, inner, "ptap") if guard == "ptap" else None
+    through = {side for side in (0, 1) if any(pin.side == ("bottom", "top")[side] and exits.get(pin.net) == "through"
+                                             for pin in channels[(0, -1)[side]][0])}
+    metal = tuple(side for side in range(4) if side not in through)
+    ring = tap_ring(drawing, top, inner, "ptap", metal_sides=metal) if guard == "ptap" else None
     if ring:
         vss = ring.met1_sides[2]
         drawing.pin(top, "met1", "vss", kdb.DBox(vss.left, vss.center().y - 0.5, vss.right, vss.center().y + 0.5))
     _ends(drawing, top, routed, ring, inner)
-
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    drawing.write(out_dir / f"{name}.gds")
-    (out_dir / f"{name}.spice").write_text(netlist(name, placement, width, length))
-    (out_dir / f"{name}.json").write_text(placement.to_json() + "\n")
-    return placement
+    _through(drawing, top, routed, exits, ring, inner)
+    return ring
 
 
-def _channels(placement, device):
+def _channels(placement, device, heads, exits):
     """Pins of every channel, from the one under grid row 0 to the one over the last.
 
-    Column 0 and the last column are the channel's ends. Each active head leaves
-    by the nearer end, and the dummy heads of a channel join vss, which leaves
-    on the left and lands on the ring.
+    Column 0 and the last column are the channel's ends. The dummy heads of a
+    channel join vss, which leaves on the left and lands on the ring.
     """
     pad = (device.top_pad.left + device.top_pad.right) / 2
     xs = [on_grid(col * placement.pitch_x + pad) for col in range(placement.grid_cols)]
     columns = [on_grid(xs[0] - END)] + xs + [on_grid(xs[-1] + END)]
     last = len(columns) - 1
     channels = [[] for _ in range(placement.grid_rows + 1)]
+    outer = {0: "bottom", placement.grid_rows: "top"}
     for unit in placement.units:
         column = unit.col + 1
-        heads = (("top", unit.row + 1, unit_nets(unit)[0]), ("bottom", unit.row, unit_nets(unit)[1]))
-        for edge, index, net in heads:
-            side = "bottom" if edge == "top" else "top"
-            if unit.dummy:
-                channels[index].append(router.Pin("vss", column, side))
-                continue
+        nets = heads.get(unit.name, ("vss", "vss"))
+        for net, index, side in ((nets[0], unit.row + 1, "bottom"), (nets[1], unit.row, "top")):
             channels[index].append(router.Pin(net, column, side))
-            end = 0 if unit.col < placement.grid_cols / 2 else last
-            channels[index].append(router.Pin(net, end, "end"))
+            if net == "vss" or net not in exits:
+                continue
+            if exits[net] == "through":
+                if index not in outer:
+                    raise places.PlacementError(f"net {net}: only a head on an outer channel can leave through it")
+                channels[index].append(router.Pin(net, column, outer[index]))
+            else:
+                end = router.Pin(net, 0 if exits[net] == "left" else last, "end")
+                if end not in channels[index]:
+                    channels[index].append(end)
     for pins in channels:
         if any(pin.net == "vss" for pin in pins):
             pins.append(router.Pin("vss", 0, "end"))
@@ -163,6 +184,24 @@ def _ends(drawing, top, routed, ring, inner):
                 start, stop = edge + sign * 0.3, edge + sign * (0.3 + PIN_LENGTH)
                 drawing.box(top, "met2", min(x, stop), low, max(x, stop), high)
                 drawing.pin(top, "met2", segment.net, kdb.DBox(min(start, stop), low, max(start, stop), high))
+
+
+def _through(drawing, top, routed, exits, ring, inner):
+    """Heads that leave through an outer edge run on in met1 across the ring to a pin."""
+    outer = ring.outer if ring else inner
+    for routing, sign in ((routed[0], -1), (routed[-1], 1)):
+        channel = routing.channel
+        edge = channel.bottom if sign < 0 else channel.top
+        side = "bottom" if sign < 0 else "top"
+        for pin in channel.pins:
+            if pin.side != side or exits.get(pin.net) != "through":
+                continue
+            half = routing.sizes[pin.net][0] / 2
+            x = channel.columns[pin.column]
+            start = (outer.bottom if sign < 0 else outer.top) + sign * 0.3
+            stop = start + sign * PIN_LENGTH
+            drawing.box(top, "met1", x - half, min(edge, stop), x + half, max(edge, stop))
+            drawing.pin(top, "met1", pin.net, kdb.DBox(x - half, min(start, stop), x + half, max(start, stop)))
 
 
 def netlist(name, placement, width, length):
