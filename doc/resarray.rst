@@ -115,3 +115,42 @@ msb half against the lsb half (18 units each) should then differ by
 the spread of the mean unit (hand: 6.5 Ω). With 40 samples a sigma is only
 known to about 11 %, so both agree with the hand figures. The stretch row
 ``ra_match`` prints this figure in every sign-off run.
+
+Ladder array
+------------
+
+``ra_ladder`` (``wader prim ladderarray --dev res_high_po -o build/ra_ladder``)
+holds the resistors of both ladders of the core in one row of 74 units with a
+dummy column at each end. Each ladder has 11 series units, 12 legs of two units
+and a termination of two units. The subcircuit's ports are each ladder's
+reference end (``refa``, ``refb``, node 11), the lower end of every 2R leg
+(``la0`` to ``la11`` and ``lat`` for the termination, likewise ``lb*``) and
+``vss``.
+
+The two MSB legs take the four slots in the middle, ladder a's leg in the
+central mirror pair and ladder b's in the next, so each MSB leg has its
+centroid on the array's centre. Every other element of ladder a takes the next
+free pairs on one side, and its twin in ladder b takes the same pairs on the
+other side, going outward from the most significant element. A linear gradient
+then moves a bit's weight in ladder a one way and in ladder b the other way,
+so the weights of the differential output, which add the two, do not move. The
+side of each element is chosen by a small subset-sum search so that each
+ladder's centroid lies 0.027 µm from the centre, the closest that 37 units on a
+2 µm pitch allow (``wader check --rules build/ra_ladder``). A leg keeps its two
+units next to each other, so its middle link is short. Within one ladder the
+legs are not centred, and a gradient does bend each ladder alone.
+
+The ladder nodes alternate between the two channels (odd nodes above the row,
+even nodes below), because a series unit joins two neighbouring nodes across
+the row. A leg's first unit meets its node, its two units meet in the other
+channel, and its lower end leaves straight through the outer edge of the node's
+channel to a met1 pin past the ring. Both reference ends leave at the channel
+ends. Every net is on met2 at the track width. The ring has no met1 on its top
+and bottom sides, so the leg pins can cross them. The router lays out both
+channels in well under a second.
+
+The cell measures 15,913 µm² and is clean in DRC, LVS and extraction with wire
+resistance (``signoff run signoff/r2r.toml``). ``tests/test_ladder_array.py``
+solves each ladder's netlist with every unit at 1 Ω and checks the binary leg
+currents, and checks both centroids, also with an MSB unit moved to the edge,
+which must fail.

@@ -31,6 +31,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/r2r.toml`, w
 | Call | Does |
 |---|---|
 | `wader prim resarray --dev res_high_po --units 36 --centroid --guard ptap -o build/ra` | the unit-resistor array, written as `build/ra/ra.gds`, `ra.spice` and `ra.json` (the placement) |
+| `wader prim ladderarray --dev res_high_po -o build/ra_ladder` | both ladders' resistor units in one row, wired by the router |
 | `wader prim switch --leg b7 -o build/sw_b7` | the switch pair of one ladder leg, sized from `wader/legs.py` |
 | `wader prim switch --fingers 2 --stack 4 --width 15.34 -o build/sw` | a switch pair of any size (P fingers in parallel by S in series) |
 | `wader check --rules build/ra` | the centroid and guard-ring rules on a built cell |
