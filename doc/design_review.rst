@@ -184,8 +184,12 @@ is not built yet and at its open item on the pending list.
      - The excess resistance of each untrimmed 2R leg and series R must stay
        within 20 µV at that element's current (28 Ω at bit 7). Array links
        run on met3, at least 1 µm wide and of equal length.
-     - The ladder resistor bench on the extracted array. Not built yet:
-       ``brief:cell:router``.
+     - The ``ladder_res`` bench on the extracted ``ra_ladder``. Against a
+       bare kit unit legs 0 to 7 miss 0.5 nA by up to 1.16 nA, nearly all of
+       it a common gain error of the wiring (``miss:ladder_weights``);
+       against each ladder's own full scale they stay within 0.20 nA
+       (binding row ``ladder_weights_shape``). The met3 links are not drawn
+       yet: ``brief:cell:router``.
    * - 15
      - Every sourcing step passes through the PMOS mirror of its trim DAC.
        A 4 µm by 4 µm lvt mirror has a gain sigma of about 10 %, which lifts

@@ -144,8 +144,10 @@ The ladder nodes alternate between the two channels (odd nodes above the row,
 even nodes below), because a series unit joins two neighbouring nodes across
 the row. A leg's first unit meets its node, its two units meet in the other
 channel, and its lower end leaves straight through the outer edge of the node's
-channel to a met1 pin past the ring. Both reference ends leave at the channel
-ends. Every net is on met2 at the track width. The ring has no met1 on its top
+channel to a met1 pin past the ring. The reference ends leave the same way, at
+the columns of their units, because a reference brought out to the end of the
+channel put about 40 Ω in series with the whole ladder. Every net is on met2 at
+the track width. The ring has no met1 on its top
 and bottom sides, so the leg pins can cross them. The router lays out both
 channels in well under a second.
 
@@ -154,3 +156,65 @@ resistance (``signoff run signoff/r2r.toml``). ``tests/test_ladder_array.py``
 solves each ladder's netlist with every unit at 1 Ω and checks the binary leg
 currents, and checks both centroids, also with an MSB unit moved to the edge,
 which must fail.
+
+Ladder resistor testbench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``ladder_res`` testbench (``benches/ladder_res.sp``, written by
+``benches/ladder_res.py``) holds every leg end of the extracted ``ra_ladder`` at
+0.6 V and the references at 1.05 V and 0.15 V, measures one bare kit unit in
+the same run, and compares every leg current with the ideal ladder of that
+unit. ``benches/ladder_res_post.py`` reports the largest error of legs 0 to 7
+and the termination of both ladders twice: against the ideal ladder as it is
+(``weight_error_na``), and against the ideal ladder scaled to each ladder's own
+full-scale current (``weight_shape_na``). From ``signoff sim
+signoff/r2r.toml ladder_res --corner X`` on the extracted cell with wire
+resistance:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Against the bare unit
+     - Against the own full scale
+     - Ladder a less ladder b
+   * - tt, 27 °C
+     - 1.10 nA
+     - 0.19 nA
+     - 0.88 nA
+   * - tt, -20 °C
+     - 1.14 nA
+     - 0.19 nA
+     - 0.92 nA
+   * - tt, 85 °C
+     - 1.03 nA
+     - 0.17 nA
+     - 0.82 nA
+   * - ss, -20 °C
+     - 1.16 nA
+     - 0.20 nA
+     - 0.93 nA
+   * - ss, 85 °C
+     - 1.04 nA
+     - 0.18 nA
+     - 0.84 nA
+   * - ff, -20 °C
+     - 1.13 nA
+     - 0.19 nA
+     - 0.90 nA
+   * - ff, 85 °C
+     - 1.01 nA
+     - 0.17 nA
+     - 0.81 nA
+
+The 0.5 nA limit of the Wader design review (row 14) is missed against the bare
+unit at every corner, and that row stays a stretch row with its miss on the
+pending list. Every leg is low by about the same fraction, 0.1 to 0.2 %,
+because the heads, stubs, branches and links add some tens of ohms to every
+unit alike. That is a gain error of the ladder, and against each ladder's own
+full scale the weights stay within 0.20 nA, which our binding row
+``ladder_weights_shape`` holds. Bringing the bare-unit figure under 0.5 nA needs
+less wiring resistance at every head, for example the met3 links of the Wader
+architecture (section Layout), which are not drawn yet. Over 40 fixed-seed
+samples at tt and 27 °C the full-scale currents of the two ladders differ by a
+sigma of 25.3 nA, about 2.3 output LSB, from resistor mismatch alone.

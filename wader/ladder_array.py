@@ -113,7 +113,7 @@ def generate(name, out_dir, width=DEFAULT_WIDTH, length=None):
     placement = build_placement()
     nets = heads()
     exits = {net: "through" for net in ports() if net.startswith("l")}
-    exits.update({"refa": "left", "refb": "right"})
+    exits.update({"refa": "through", "refb": "through"})
 
     drawing = Drawing()
     top = drawing.cell(name)
