@@ -1,25 +1,22 @@
 """ladder_res testbench: the deck, its post script, and a schematic run against the hand values."""
 
-import importlib.util
 import os
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from benchfiles import ROOT, SPICEINIT, limit, load
 
 from wader import ladder_array
 from wader.figures import parse_figures
 from wader.hand import unit_resistance
 from wader.tech import model_library
 
-ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "ladder_res.sp"
 GENERATOR = ROOT / "benches" / "ladder_res.py"
 POST = ROOT / "benches" / "ladder_res_post.py"
-CONFIG = ROOT / "signoff" / "r2r.toml"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 WIDTH = 1.41
 LENGTH = 85.505
 LADDER_VOLTS = 0.45
@@ -29,20 +26,8 @@ LADDER_VOLTS = 0.45
 TOLERANCE = 0.005
 
 
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 generator = load(GENERATOR, "ladder_res_generator")
 post = load(POST, "ladder_res_post")
-
-
-def limit(row):
-    rows = tomllib.loads(CONFIG.read_text())["spec"]
-    return next(spec["max"] for spec in rows if spec["name"] == row)
 
 
 def hand_current(leg, temp_c=27):

@@ -1,41 +1,26 @@
 """switch_drop testbench: the committed deck, and the spread figures that its post script derives."""
 
-import importlib.util
 import os
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
+
+from benchfiles import ROOT, SPICEINIT, limit, load
 
 from wader import switch
 from wader.legs import LEGS
 from wader.tech import model_library
 
-ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "switch_drop.sp"
 GENERATOR = ROOT / "benches" / "switch_drop.py"
 POST = ROOT / "benches" / "switch_drop_post.py"
-CONFIG = ROOT / "signoff" / "r2r.toml"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 BASE_UV = 745.0
-
-
-def load(path, name):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 generator = load(GENERATOR, "switch_drop_generator")
 post = load(POST, "switch_drop_post")
-
-
-def limit(row):
-    rows = tomllib.loads(CONFIG.read_text())["spec"]
-    return next(spec["max"] for spec in rows if spec["name"] == row)
 
 
 def flat(value=BASE_UV):
