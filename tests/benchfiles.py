@@ -21,3 +21,24 @@ def load(path, name):
 def limit(row):
     rows = tomllib.loads(CONFIG.read_text())["spec"]
     return next(spec["max"] for spec in rows if spec["name"] == row)
+
+
+def run_deck(folder, bench, header):
+    """ngspice on the bench's deck under header lines of our own; its standard output."""
+    import os
+    import shutil
+    import subprocess
+
+    import pytest
+
+    program = shutil.which("ngspice")
+    if program is None:
+        pytest.fail("ngspice is not on PATH")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    body = bench.read_text().split("\n", 1)[1]
+    (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, env=environment)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return result.stdout

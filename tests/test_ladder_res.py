@@ -1,13 +1,10 @@
 """ladder_res testbench: the deck, its post script, and a schematic run against the hand values."""
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from benchfiles import ROOT, SPICEINIT, limit, load
+from benchfiles import ROOT, limit, load, run_deck
 
 from wader import ladder_array
 from wader.figures import parse_figures
@@ -229,28 +226,11 @@ def test_tolerance_catches_a_factor_of_two():
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory):
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-
     folder = tmp_path_factory.mktemp("ladder_res")
     ladder_array.generate("ra_ladder", folder / "ra_ladder")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    body = BENCH.read_text().split("\n", 1)[1]
-    (folder / "run.sp").write_text(
-        "* ladder_res at tt, 27 C\n"
-        f".lib {model_library()} tt\n"
-        ".option seed=1\n"
-        ".temp 27\n"
-        ".include ra_ladder/ra_ladder.spice\n"
-        f"{body}"
-    )
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([program, "-b", "run.sp"], cwd=folder, capture_output=True,
-                            text=True, env=environment)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    return result.stdout
+    header = ["* ladder_res at tt, 27 C", f".lib {model_library()} tt", ".option seed=1", ".temp 27",
+              ".include ra_ladder/ra_ladder.spice"]
+    return run_deck(folder, BENCH, header)
 
 
 def test_schematic_legs_match_hand(schematic_run):

@@ -1,13 +1,10 @@
 """switch_drop testbench: the committed deck, and the spread figures that its post script derives."""
 
-import os
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from benchfiles import ROOT, SPICEINIT, limit, load
+from benchfiles import ROOT, limit, load, run_deck
 
 from wader import switch
 from wader.legs import LEGS
@@ -163,31 +160,15 @@ def test_post_prints_the_three_figures(tmp_path, capsys):
 # the deck in ngspice, on the schematic netlists of the current leg table
 
 def test_deck_runs_and_post_reads_it(tmp_path):
-    program = shutil.which("ngspice")
-    if program is None:
-        pytest.fail("ngspice is not on PATH")
-
     cells = []
     for leg, size in LEGS.items():
         shape = switch.Leg(size["fingers"], size["stack"], size["width_p"], size["width_n"])
         cells.append(switch.netlist(f"sw_{leg}", shape, switch.plan(shape)))
     (tmp_path / "cells.spice").write_text("\n".join(cells))
-    (tmp_path / ".spiceinit").write_text(SPICEINIT)
-    body = BENCH.read_text().split("\n", 1)[1]
-    (tmp_path / "run.sp").write_text(
-        "* switch_drop at tt, 27 C\n"
-        f".lib {model_library()} tt\n"
-        ".temp 27\n"
-        ".param vdd=1.2\n"
-        ".include cells.spice\n"
-        f"{body}"
-    )
-
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([program, "-b", "run.sp"], cwd=tmp_path, capture_output=True,
-                            text=True, env=environment)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    drops = post.read_drops(result.stdout, list(LEGS))
+    header = ["* switch_drop at tt, 27 C", f".lib {model_library()} tt", ".temp 27", ".param vdd=1.2",
+              ".include cells.spice"]
+    stdout = run_deck(tmp_path, BENCH, header)
+    drops = post.read_drops(stdout, list(LEGS))
 
     for leg in LEGS:
         assert 0 < drops["drop"][leg] < 1000, f"{leg}: {drops['drop'][leg]} uV"
