@@ -185,11 +185,11 @@ is not built yet and at its open item on the pending list.
        within 20 µV at that element's current (28 Ω at bit 7). Array links
        run on met3, at least 1 µm wide and of equal length.
      - The ``ladder_res`` bench on the extracted ``ra_ladder``. Against a
-       bare kit unit legs 0 to 7 miss 0.5 nA by up to 1.16 nA, nearly all of
-       it a common gain error of the wiring (``miss:ladder_weights``);
-       against each ladder's own full scale they stay within 0.20 nA
-       (binding row ``ladder_weights_shape``). The met3 links are not drawn
-       yet: ``brief:cell:router``.
+       bare kit unit legs 0 to 7 and the termination stay within 0.27 nA at
+       every corner (binding row ``ladder_weights``), and within 0.023 nA
+       against each ladder's own full scale (``ladder_weights_shape``). The
+       links are 1.0 µm met2, which holds the limit, and are not of equal
+       length.
    * - 15
      - Every sourcing step passes through the PMOS mirror of its trim DAC.
        A 4 µm by 4 µm lvt mirror has a gain sigma of about 10 %, which lifts

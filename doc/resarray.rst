@@ -9,6 +9,12 @@ models' nominal temperature of 30 °C. The poly_res marker covers exactly the
 body, so Magic extracts the drawn length (``sky130_fd_pr__res_high_po_1p41``,
 ``l=85.505``).
 
+The kit's model already holds the contact head, so what the extraction adds at
+a head is the li and the mcon cuts up to the met1 pad. We fill the whole li of
+each head with mcon, four columns by six rows on the default unit. With mcon
+over the two slots only, Magic's rc extraction put 6.0 Ω between the device
+terminal and the pad, and with the filled head it puts 0.87 Ω there.
+
 Placement
 ---------
 
@@ -111,7 +117,7 @@ The kit's mismatch model gives the body 2.06 %·µm / √(W·L) and the head 6.3
 so one unit has σ(ΔR/R) = 0.194 %, inside the 0.2 % budget of the ladder. The
 msb half against the lsb half (18 units each) should then differ by
 0.194 % · √(2/18) = 0.065 % (one sigma). ``signoff sim signoff/r2r.toml ra_unit
---corner tt_room --samples 40`` gives 0.0735 % for ``match_pct`` and 5.6 Ω for
+--corner tt_room --samples 40`` gave 0.0735 % for ``match_pct`` (and 0.0626 % in ``signoff run signoff/r2r.toml`` after the heads were filled with mcon) and 5.6 Ω for
 the spread of the mean unit (hand: 6.5 Ω). With 40 samples a sigma is only
 known to about 11 %, so both agree with the hand figures. The stretch row
 ``ra_match`` prints this figure in every sign-off run.
@@ -146,12 +152,20 @@ the row. A leg's first unit meets its node, its two units meet in the other
 channel, and its lower end leaves straight through the outer edge of the node's
 channel to a met1 pin past the ring. The reference ends leave the same way, at
 the columns of their units, because a reference brought out to the end of the
-channel put about 40 Ω in series with the whole ladder. Every net is on met2 at
-the track width. The ring has no met1 on its top
+channel put about 40 Ω in series with the whole ladder. Every ladder net is a
+1.0 µm met2 trunk with 1.0 µm met1 branches and stubs, which puts a 3 by 3
+array of via cuts at every junction instead of one cut of 4.5 Ω. Each channel
+then takes 25 tracks. The ring has no met1 on its top
 and bottom sides, so the leg pins can cross them. The router lays out both
-channels in well under a second.
+channels in 3.5 ms.
 
-The cell measures 15,913 µm² and is clean in DRC, LVS and extraction with wire
+The links are not of equal length, and they are not on met3. At 1.0 µm the
+met2 links keep every leg inside the limit below, and a 1.0 µm met3 trunk did
+worse (0.255 nA against 0.187 nA for the worst leg, with every unit at 20 kΩ
+in a nodal solve of the extracted netlist), because each junction then stacks
+a via2 on the via.
+
+The cell measures 18,055 µm² and is clean in DRC, LVS and extraction with wire
 resistance (``signoff run signoff/r2r.toml``). ``tests/test_ladder_array.py``
 solves each ladder's netlist with every unit at 1 Ω and checks the binary leg
 currents, and checks both centroids, also with an MSB unit moved to the edge,
@@ -167,9 +181,8 @@ the same run, and compares every leg current with the ideal ladder of that
 unit. ``benches/ladder_res_post.py`` reports the largest error of legs 0 to 7
 and the termination of both ladders twice: against the ideal ladder as it is
 (``weight_error_na``), and against the ideal ladder scaled to each ladder's own
-full-scale current (``weight_shape_na``). From ``signoff sim
-signoff/r2r.toml ladder_res --corner X`` on the extracted cell with wire
-resistance:
+full-scale current (``weight_shape_na``). From ``signoff run
+signoff/r2r.toml`` on the extracted cell with wire resistance:
 
 .. list-table::
    :header-rows: 1
@@ -179,42 +192,41 @@ resistance:
      - Against the own full scale
      - Ladder a less ladder b
    * - tt, 27 °C
-     - 1.10 nA
-     - 0.19 nA
-     - 0.88 nA
+     - 0.251 nA
+     - 0.022 nA
+     - 0.28 nA
    * - tt, -20 °C
-     - 1.14 nA
-     - 0.19 nA
-     - 0.92 nA
+     - 0.262 nA
+     - 0.023 nA
+     - 0.29 nA
    * - tt, 85 °C
-     - 1.03 nA
-     - 0.17 nA
-     - 0.82 nA
+     - 0.235 nA
+     - 0.020 nA
+     - 0.26 nA
    * - ss, -20 °C
-     - 1.16 nA
-     - 0.20 nA
-     - 0.93 nA
+     - 0.266 nA
+     - 0.023 nA
+     - 0.30 nA
    * - ss, 85 °C
-     - 1.04 nA
-     - 0.18 nA
-     - 0.84 nA
+     - 0.239 nA
+     - 0.021 nA
+     - 0.27 nA
    * - ff, -20 °C
-     - 1.13 nA
-     - 0.19 nA
-     - 0.90 nA
+     - 0.258 nA
+     - 0.022 nA
+     - 0.29 nA
    * - ff, 85 °C
-     - 1.01 nA
-     - 0.17 nA
-     - 0.81 nA
+     - 0.232 nA
+     - 0.020 nA
+     - 0.26 nA
 
-The 0.5 nA limit of the Wader design review (row 14) is missed against the bare
-unit at every corner, and that row stays a stretch row with its miss on the
-pending list. Every leg is low by about the same fraction, 0.1 to 0.2 %,
-because the heads, stubs, branches and links add some tens of ohms to every
-unit alike. That is a gain error of the ladder, and against each ladder's own
-full scale the weights stay within 0.20 nA, which our binding row
-``ladder_weights_shape`` holds. Bringing the bare-unit figure under 0.5 nA needs
-less wiring resistance at every head, for example the met3 links of the Wader
-architecture (section Layout), which are not drawn yet. Over 40 fixed-seed
-samples at tt and 27 °C the full-scale currents of the two ladders differ by a
-sigma of 25.3 nA, about 2.3 output LSB, from resistor mismatch alone.
+Every corner meets the 0.5 nA limit of the Wader design review (row 14) against
+the bare unit, and the binding row ``ladder_weights`` holds it. Every leg is
+still low by about the same fraction, some 0.04 %, because the heads, stubs,
+branches and links add a few ohms to every unit alike. Against each ladder's
+own full scale the weights stay within 0.023 nA, which the binding row
+``ladder_weights_shape`` holds. Before the heads were filled and the links
+widened, the same bench gave 1.01 to 1.16 nA against the bare unit. Over 40
+fixed-seed samples at tt and 27 °C the full-scale currents of the two ladders
+differ by a sigma of 28.6 nA, about 2.6 output LSB, from resistor mismatch
+alone.

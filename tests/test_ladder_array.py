@@ -2,11 +2,16 @@
 
 import json
 
+import klayout.db as kdb
 import numpy as np
 import pytest
 
 from wader import ladder_array
 from wader.checks import centroid
+from wader.devices import res_high_po
+from wader.ladder_array import LINK
+from wader.layout import Drawing
+from wader.tech import LAYERS
 
 UNITS = 37
 
@@ -153,3 +158,25 @@ def test_call_writes_views(tmp_path):
     assert cli.main(["prim", "ladderarray", "--dev", "res_high_po", "-o", str(out)]) == 0
     for suffix in (".gds", ".spice", ".json"):
         assert (out / f"ra_ladder{suffix}").stat().st_size > 0
+
+
+def test_ladder_links_are_drawn_at_the_link_width(built):
+    layout = kdb.Layout()
+    layout.read(str(built / "ra_ladder.gds"))
+    top = layout.top_cell()
+    met2 = layout.layer(*LAYERS["met2"])
+    trunks = [shape.dbox for shape in top.shapes(met2).each() if shape.dbox.width() > 2 * LINK]
+    thin = [trunk for trunk in trunks if trunk.height() < LINK - 1e-6]
+
+    # only the dummies' vss trunk of each channel and its run to the ring stay at track width
+    assert len(trunks) > 20
+    assert len(thin) <= 4, thin
+
+
+def test_every_head_is_filled_with_mcon():
+    drawing = Drawing()
+    unit = res_high_po(drawing, "unit", 1.41, 10.0)
+    mcon = drawing.layer("mcon")
+    inside = [shape.dbox for shape in unit.cell.shapes(mcon).each() if unit.top_pad.contains(shape.dbox.center())]
+    # four columns across the 1.41 um li, six rows along the 2.08 um head
+    assert len(inside) == 24

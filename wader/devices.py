@@ -54,20 +54,23 @@ def res_high_po(drawing, name, width, length):
     for low, high in ((length, length + R["licon.1c"]), (-R["licon.1c"], 0.0)):
         for x in centres:
             box("licon", x - slot / 2, low, x + slot / 2, high)
-        li_left = centres[0] - slot / 2 - R["li.5"]
-        li_right = centres[-1] + slot / 2 + R["li.5"]
+        li_left = min(centres[0] - slot / 2 - R["li.5"], 0.0)
+        li_right = max(centres[-1] + slot / 2 + R["li.5"], width)
         li_low = low if low >= length else low - R["licon.8a"]
         li_high = high + R["licon.8a"] if low >= length else high
-        box("li", max(li_left, 0), li_low, min(li_right, width), li_high)
+        box("li", li_left, li_low, li_right, li_high)
 
+        # mcon fills the whole li head: a head of two slot columns only is 6.0 ohm
+        # in Magic's rc extraction, a filled one 0.87 ohm (1.41 um unit)
+        mcon_xs = contact_row(li_left, li_right, R["ct.1"], R["ct.2"])
         mcon_ys = contact_row(li_low, li_high, R["ct.1"], R["ct.2"], border=0.05)
         half = R["ct.1"] / 2
-        for x in centres:
+        for x in mcon_xs:
             for y in mcon_ys:
                 box("mcon", x - half, y - half, x + half, y + half)
         edge = half + R["m1.5"]
-        pads.append(drawing.box(cell, "met1", centres[0] - edge, mcon_ys[0] - edge,
-                                centres[-1] + edge, mcon_ys[-1] + edge))
+        pads.append(drawing.box(cell, "met1", mcon_xs[0] - edge, mcon_ys[0] - edge,
+                                mcon_xs[-1] + edge, mcon_ys[-1] + edge))
 
     outline = kdb.DBox(-R["rpm.3"], -HEAD - R["rpm.3"], width + R["rpm.3"], length + HEAD + R["rpm.3"])
     return ResUnit(cell, width, length, pads[0], pads[1], outline)

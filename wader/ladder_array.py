@@ -107,7 +107,10 @@ def heads():
             for name, top, bottom in units(ladder, element)}
 
 
-def generate(name, out_dir, width=DEFAULT_WIDTH, length=None):
+LINK = 1.0        # um, every ladder net's branch and trunk
+
+
+def generate(name, out_dir, width=DEFAULT_WIDTH, length=None, link=LINK, trunk="met2"):
     if length is None:
         length = res_length(width, DEFAULT_OHMS)
     placement = build_placement()
@@ -120,7 +123,8 @@ def generate(name, out_dir, width=DEFAULT_WIDTH, length=None):
     tag = f"{width:.2f}".replace(".", "p")
     device = res_high_po(drawing, f"{name}_rhp_{tag}", width, length)
     placement.pitch_x = on_grid(width + UNIT_SPACE)
-    draw_array(drawing, top, placement, device, nets, exits)
+    widths = {net: link for pair in nets.values() for net in pair}
+    draw_array(drawing, top, placement, device, nets, exits, widths=widths, trunk=trunk)
 
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -66,17 +66,19 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
     return placement
 
 
-def draw_array(drawing, top, placement, device, heads, exits, guard="ptap"):
+def draw_array(drawing, top, placement, device, heads, exits, guard="ptap", widths=None, trunk="met2"):
     """Place the units, route every head in the channels around the rows, and ring the array.
 
     heads gives each active unit its (top, bottom) nets. exits sends a net out
     of the array at the "left" or "right" end of its channel, or "through" the
-    outer edge of an outer channel at its own column.
+    outer edge of an outer channel at its own column. widths gives nets a wire
+    width above the track width, and trunk the channels' trunk layer.
     """
     channels = _channels(placement, device, heads, exits)
-    tallest = max(router.route(_channel(pins, columns, 0.0, 1000.0)).used for pins, columns in channels)
-    trunk = TRACK_WIDTH["met2"] + TRACK_SPACE["met2"]
-    height = on_grid(tallest * trunk + TRACK_SPACE["met2"])
+    make = lambda pins, columns, bottom, top: _channel(pins, columns, bottom, top, widths, trunk)
+    tallest = max(router.route(make(pins, columns, 0.0, 1000.0)).used for pins, columns in channels)
+    pitch = TRACK_WIDTH[trunk] + TRACK_SPACE[trunk]
+    height = on_grid(tallest * pitch + TRACK_SPACE[trunk])
     pads = device.top_pad.top - device.bottom_pad.bottom
     placement.pitch_y = on_grid(pads + 2 * STUB + height)
     placement.origin_y = on_grid(height + STUB - device.bottom_pad.bottom - HEAD)
@@ -96,10 +98,10 @@ def draw_array(drawing, top, placement, device, heads, exits, guard="ptap"):
     for index, (pins, columns) in enumerate(channels):
         bottom = on_grid(placement.origin_y + HEAD + device.bottom_pad.bottom - STUB - height
                          + index * placement.pitch_y)
-        routing = router.route(_channel(pins, columns, bottom, on_grid(bottom + height)))
+        routing = router.route(make(pins, columns, bottom, on_grid(bottom + height)))
         router.draw(drawing, top, routing)
         routed.append(routing)
-    _stubs(drawing, top, placement, device)
+    _stubs(drawing, top, placement, device, heads, routed)
 
     inner = implants.enlarged(RING_CLEARANCE, RING_CLEARANCE)
     inner += kdb.DBox(channels[0][1][0] - 0.3, routed[0].channel.bottom - 0.3,
@@ -149,19 +151,22 @@ def _channels(placement, device, heads, exits):
     return [(pins, columns) for pins in channels]
 
 
-def _channel(pins, columns, bottom, top):
-    return router.Channel(columns=columns, bottom=bottom, top=top, pins=pins)
+def _channel(pins, columns, bottom, top, widths=None, trunk="met2"):
+    present = {pin.net for pin in pins}
+    widths = {net: width for net, width in (widths or {}).items() if net in present}
+    return router.Channel(columns=columns, bottom=bottom, top=top, pins=pins, widths=widths, trunk=trunk)
 
 
-def _stubs(drawing, top, placement, device):
+def _stubs(drawing, top, placement, device, heads, routed):
     """Met1 of branch width from every head pad to its channel's edge."""
-    half = TRACK_WIDTH["met1"] / 2
     pad = (device.top_pad.left + device.top_pad.right) / 2
     for unit in placement.units:
         x, y = placement.position(unit)
         x, y = on_grid(x + pad), y + HEAD
-        drawing.box(top, "met1", x - half, y + device.top_pad.top - 0.1, x + half, y + device.top_pad.top + STUB)
-        drawing.box(top, "met1", x - half, y + device.bottom_pad.bottom - STUB, x + half, y + device.bottom_pad.bottom + 0.1)
+        nets = heads.get(unit.name, ("vss", "vss"))
+        above, below = routed[unit.row + 1].sizes[nets[0]][0] / 2, routed[unit.row].sizes[nets[1]][0] / 2
+        drawing.box(top, "met1", x - above, y + device.top_pad.top - 0.1, x + above, y + device.top_pad.top + STUB)
+        drawing.box(top, "met1", x - below, y + device.bottom_pad.bottom - STUB, x + below, y + device.bottom_pad.bottom + 0.1)
 
 
 def _ends(drawing, top, routed, ring, inner):

@@ -2,7 +2,7 @@
 
 Wader draws matched layout primitives for SKY130 (sky130A) in Python with klayout.db, and builds from them a trimmed 12-bit differential R-2R ladder core that runs from 1.2 V. The core is meant for an audio-band DAC in a microcontroller that has no 2.7 V boost rail. Every generator writes the GDS and the SPICE netlist from one placement, so a unit that is placed is a unit that is netlisted.
 
-The cells through layout and sign-off so far are the unit-resistor array `ra` (36 units of 20 kOhm) and the 13 lvt switch pairs of one ladder, `sw_b0` to `sw_b11` and `sw_term`. Three small array variants (`ra_rows`, `ra_narrow`, `ra_wide`) keep the two-row wiring and the narrowest and widest kit widths clean in the same run. The switch legs are sized by `python3 -m wader.sizing`, which simulates the drawn finger and writes `wader/legs.py` (see `doc/switch.rst`). The resistor arrays are wired by Wader's own channel router (`wader/router.py`, see `doc/router.rst`). Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
+The cells through layout and sign-off so far are the unit-resistor array `ra` (36 units of 20 kOhm) the 13 lvt switch pairs of one ladder, `sw_b0` to `sw_b11` and `sw_term`, and `ra_ladder`, the 74 resistor units of both ladders wired as two R-2R ladders. Three small array variants (`ra_rows`, `ra_narrow`, `ra_wide`) keep the two-row wiring and the narrowest and widest kit widths clean in the same run. The switch legs are sized by `python3 -m wader.sizing`, which simulates the drawn finger and writes `wader/legs.py` (see `doc/switch.rst`). The resistor arrays are wired by Wader's own channel router (`wader/router.py`, see `doc/router.rst`). Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
 
 ## Set-up
 
