@@ -15,12 +15,32 @@ RESARRAY := $(PYTHON) -m wader prim resarray --dev res_high_po
 LEGS := b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 term
 SWITCHES := $(foreach leg,$(LEGS),build/sw_$(leg)/sw_$(leg).gds)
 
+MIRROR := $(PYTHON) -m wader prim mirror
+MIRRORS := build/m14/m14.gds build/trim_mirror/trim_mirror.gds \
+	build/trim_unit_8/trim_unit_8.gds build/trim_unit_5p6/trim_unit_5p6.gds
+
 cells: build/ra/ra.gds build/ra_rows/ra_rows.gds build/ra_narrow/ra_narrow.gds build/ra_wide/ra_wide.gds \
-	build/ra_ladder/ra_ladder.gds $(SWITCHES)
+	build/ra_ladder/ra_ladder.gds $(SWITCHES) $(MIRRORS)
 
 # both ladders' resistors, interleaved and wired by the router
 build/ra_ladder/ra_ladder.gds: $(STAMP) $(SOURCES)
 	$(PYTHON) -m wader prim ladderarray --dev res_high_po -o build/ra_ladder
+
+# mirrors: the call as typed, the trim DAC's sourcing mirror and the weak-inversion trim units
+
+build/m14/m14.gds: $(STAMP) $(SOURCES)
+	$(MIRROR) --dev nfet_01v8_lvt --w 2 --l 1 --ratio 1:4 --pattern ABBA --dummies 1 -o build/m14
+
+build/trim_mirror/trim_mirror.gds: $(STAMP) $(SOURCES)
+	$(MIRROR) --dev pfet_01v8_lvt --w 2 --l 12 --ratio 1:1 --pattern ABBA --dummies 1 -o build/trim_mirror
+
+build/trim_unit_8/trim_unit_8.gds: $(STAMP) $(SOURCES)
+	$(MIRROR) --dev nfet_01v8_lvt --w 0.535 --l 6 --ratio 1:4 --pattern BAB --dummies 1 --split --ref-stack 2 \
+		-o build/trim_unit_8
+
+build/trim_unit_5p6/trim_unit_5p6.gds: $(STAMP) $(SOURCES)
+	$(MIRROR) --dev nfet_01v8_lvt --w 0.505 --l 12 --ratio 1:4 --pattern BAB --dummies 1 --split --ref-stack 2 \
+		-o build/trim_unit_5p6
 
 # one switch pair for every leg of a ladder, sized by wader/legs.py
 define SWITCH_RULE
@@ -43,7 +63,7 @@ build/ra_wide/ra_wide.gds: $(STAMP) $(SOURCES)
 	$(RESARRAY) --units 4 --width 5.73 --length 10 --centroid --guard ptap -o build/ra_wide
 
 rules: cells
-	for cell in ra ra_rows ra_narrow ra_wide ra_ladder; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
+	for cell in ra ra_rows ra_narrow ra_wide ra_ladder m14 trim_mirror trim_unit_8 trim_unit_5p6; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
 
 signoff: cells
 	signoff run signoff/r2r.toml

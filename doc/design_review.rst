@@ -199,8 +199,11 @@ is not built yet and at its open item on the pending list.
      - The mirror is ``pfet_01v8_lvt`` with at least 40 µm² a device, and its
        gain error is counted in the step budget. A scheme without the mirror
        is kept as the alternative.
-     - The trim step row over mismatch. Not built yet:
-       ``r2r:spec:trim_step``, ``brief:cell:mirror``.
+     - ``trim_mirror`` is a 1:1 ``pfet_01v8_lvt`` mirror of 48 µm² a side
+       in common centroid. Its gain sigma over 40 samples at ss, -20 °C is
+       held to 7 % at one and at 63 units by the binding rows
+       ``trim_mirror_sigma1`` and ``trim_mirror_sigma63``. The trim step row
+       over mismatch is not built yet: ``r2r:spec:trim_step``.
    * - 16
      - The sweep built from weights agrees with the real curve at the
        carries but not between them. With 0.5 Ω in each trunk the real INL at

@@ -59,7 +59,7 @@ def test_bad_resarray_input(option, tmp_path, capsys):
     assert not out.exists()
 
 
-@pytest.mark.parametrize("name", ["mirror", "ladder", "sim", "trim", "views"])
+@pytest.mark.parametrize("name", ["ladder", "sim", "trim", "views"])
 def test_unbuilt_calls_say_so(name, capsys):
     assert cli.main(shlex.split(TYPED[name])) == 2
     assert "not built yet" in capsys.readouterr().err

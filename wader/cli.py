@@ -16,7 +16,6 @@ NUMBER_START = re.compile(r"^-\.?\d")
 SWITCH_DEVICES = "pfet_01v8_lvt,nfet_01v8_lvt"
 
 NOT_BUILT = {
-    "mirror": "brief:cell:mirror",
     "ladder": "brief:cell:r2r_core",
     "sim": "brief:call:sim",
     "trim": "brief:call:trim",
@@ -108,9 +107,18 @@ def build_parser():
     pair.add_argument("--kit", default=KIT)
     pair.add_argument("-o", "--out", required=True)
 
-    mirror = kinds.add_parser("mirror", help="current mirror")
-    for option in ("--dev", "--w", "--l", "--ratio", "--pattern", "--dummies", "-o"):
-        mirror.add_argument(option)
+    mirror = kinds.add_parser("mirror", help="current mirror of repeated unit transistors")
+    mirror.add_argument("--dev", required=True, help="nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8 or pfet_01v8")
+    mirror.add_argument("--w", required=True, type=positive_float(), help="unit width, um")
+    mirror.add_argument("--l", required=True, type=positive_float(), help="unit length, um")
+    mirror.add_argument("--ratio", required=True, help="reference to output units, as A:B")
+    mirror.add_argument("--pattern", required=True, help="row pattern of A (reference) and B (output) letters")
+    mirror.add_argument("--dummies", type=whole(), default=1, help="dummy units at each end of the row")
+    mirror.add_argument("--split", action="store_true", help="a drain pin for every output unit")
+    mirror.add_argument("--ref-stack", type=whole(), default=0,
+                        help="select switches in series with the reference, nfet mirrors only")
+    mirror.add_argument("--kit", default=KIT)
+    mirror.add_argument("-o", "--out", required=True)
 
     ladder = commands.add_parser("ladder", help="r2r_core")
     for option in ("--bits", "--r", "--trim-msb", "-o"):
@@ -194,6 +202,19 @@ def switch(args):
     return 0
 
 
+def mirror(args):
+    from . import mirror as generator
+
+    kit_path(args.kit)
+    unit = generator.Mirror(args.dev, args.w, args.l, generator.parse_ratio(args.ratio), args.pattern,
+                            args.dummies, args.split, args.ref_stack)
+    generator.check(unit)
+    out = writable(args.out)
+    generator.generate(out.name, out, unit)
+    print(f"wader: wrote {out / out.name}.gds, .spice and .json")
+    return 0
+
+
 def writable(path):
     """The output folder, or a one-line error when it cannot be one."""
     out = Path(path)
@@ -232,6 +253,8 @@ def main(argv=None):
             return switch(args)
         if args.command == "prim" and args.primitive == "ladderarray":
             return ladderarray(args)
+        if args.command == "prim" and args.primitive == "mirror":
+            return mirror(args)
         if args.command == "check":
             return check(args)
         call = f"{args.command} {args.primitive}" if args.command == "prim" else args.command

@@ -166,5 +166,5 @@ def weak_inversion_sigma(device, width, length, gm_over_id, library=None):
         if not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{label}: {value!r} is not a positive number")
 
-    # one device; an output against a single reference device differs by sqrt(2) more
+    # sigma of one device (a unit against one reference device spreads sqrt(2) more)
     return gm_over_id * mos_mismatch(device, library)["vth0"] / math.sqrt(width * length)

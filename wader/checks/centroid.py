@@ -4,6 +4,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as kdb
+
 from ..layout import UNIT_PROPERTY
 from ..placement import Placement
 from ..tech import LAYERS
@@ -34,16 +36,25 @@ def read_placement(path):
     return placement
 
 
+def body_box(layout, cell):
+    """The unit's poly_res body, or else its MOS gate (poly over diffusion)."""
+    box = cell.dbbox_per_layer(layout.layer(*LAYERS["poly_res"]))
+    if not box.empty():
+        return box
+    shapes = lambda name: kdb.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name])))
+    gate = shapes("poly") & shapes("diff")
+    return gate.bbox().to_dtype(layout.dbu)
+
+
 def body_centres(layout, top):
-    """Centre of every poly_res body in the top cell, keyed by the unit property."""
-    body = layout.layer(*LAYERS["poly_res"])
+    """Centre of every unit's body in the top cell, keyed by the unit property."""
     centres = {}
     bare = []
     for instance in top.each_inst():
         name = instance.property(UNIT_PROPERTY)
         if name is None:
             continue
-        box = instance.cell.dbbox_per_layer(body)
+        box = body_box(layout, instance.cell)
         if box.empty():
             bare.append(str(name))
             continue
@@ -71,7 +82,7 @@ def check(gds_path, placement_path, tolerance_um=0.05):
 
     # GDS against placement
     groups = {unit.name: unit.group for unit in placement.units}
-    problems = [f"unit {name} has no poly_res body" for name in bare]
+    problems = [f"unit {name} has no poly_res body or MOS gate" for name in bare]
     problems += [f"unit {name} is in the GDS but not in the placement" for name in centres if name not in groups]
     problems += [f"unit {name} appears {len(points)} times" for name, points in centres.items() if len(points) > 1]
     problems += [f"unit {name} is in the placement but not in the GDS"
