@@ -4,11 +4,11 @@ import json
 
 import klayout.db as kdb
 import pytest
+from rings import erase_taps
 
 from wader import cli, mirror
 from wader.checks import centroid, guard
 from wader.layout import UNIT_PROPERTY
-from wader.tech import LAYERS
 
 M14 = mirror.Mirror("nfet_01v8_lvt", 2.0, 1.0, (1, 4), "ABBA", 1)
 M14_CALL = "--dev nfet_01v8_lvt --w 2 --l 1 --ratio 1:4 --pattern ABBA --dummies 1"
@@ -120,16 +120,8 @@ def test_pmos_mirror_ring_is_ntap_and_needed(tmp_path):
     assert result.ok, result.lines
     assert "PMOS gate 6" in result.lines[-1]
 
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    taps = top.shapes(layout.layer(*LAYERS["tap"]))
-    implant = kdb.Region(top.shapes(layout.layer(*LAYERS["nsdm"])))
-    rings = [shape for shape in taps.each() if not (kdb.Region(shape.polygon) & implant).is_empty()]
-    assert len(rings) == 4
-    for shape in rings:
-        taps.erase(shape)
-    layout.write(str(gds))
+    # the four sides of the ring are the only taps under nsdm
+    assert erase_taps(gds, "nsdm") == 4
     result = guard.check(gds)
     assert not result.ok
     assert "PMOS gate" in result.lines[0] and result.lines[-1].startswith("guard_ring: FAIL")

@@ -149,26 +149,16 @@ def test_every_leg_of_the_table_builds(tmp_path):
 # guard rings
 
 def test_rings_pass_the_guard_rule_and_fail_without_the_ntap(tmp_path):
-    import klayout.db as kdb
+    from rings import erase_taps
 
     from wader.checks import guard
-    from wader.tech import LAYERS
 
     switch.generate("sw", tmp_path / "sw", switch.Leg(2, 2, 4.0, 2.0))
     gds = tmp_path / "sw" / "sw.gds"
     result = guard.check(gds)
     assert result.ok, result.lines
 
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    well = kdb.Region(top.shapes(layout.layer(*LAYERS["nwell"])))
-    taps = top.shapes(layout.layer(*LAYERS["tap"]))
-    doomed = [shape for shape in taps.each() if not (kdb.Region(shape.polygon) & well).is_empty()]
-    assert doomed
-    for shape in doomed:
-        taps.erase(shape)
-    layout.write(str(gds))
+    assert erase_taps(gds, "nwell")
     result = guard.check(gds)
     assert not result.ok
     assert "PMOS gate" in result.lines[0] and result.lines[-1].startswith("guard_ring: FAIL")

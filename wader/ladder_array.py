@@ -1,10 +1,8 @@
 """The resistor array of both ladders: 2 x 37 res_high_po units interleaved about one centre."""
 
-from pathlib import Path
-
 from . import placement as places
 from .devices import res_high_po
-from .layout import Drawing, on_grid
+from .layout import Drawing, on_grid, write_views
 from .resarray import DEFAULT_OHMS, DEFAULT_WIDTH, UNIT_SPACE, draw_array
 from .tech import res_length, res_subckt
 
@@ -126,11 +124,7 @@ def generate(name, out_dir, width=DEFAULT_WIDTH, length=None, link=LINK, trunk="
     widths = {net: link for pair in nets.values() for net in pair}
     draw_array(drawing, top, placement, device, nets, exits, widths=widths, trunk=trunk)
 
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    drawing.write(out_dir / f"{name}.gds")
-    (out_dir / f"{name}.spice").write_text(netlist(name, placement, nets, width, length))
-    (out_dir / f"{name}.json").write_text(placement.to_json() + "\n")
+    write_views(drawing, out_dir, name, netlist(name, placement, nets, width, length), placement.to_json() + "\n")
     return placement
 
 

@@ -1,5 +1,7 @@
 """klayout.db drawing helpers in um."""
 
+from pathlib import Path
+
 import klayout.db as kdb
 
 from .tech import DBU, LAYERS
@@ -48,6 +50,17 @@ class Drawing:
         options.format = "GDS2"
         options.gds2_write_cell_properties = False
         self.layout.write(str(path), options)
+
+
+def write_views(drawing, out_dir, name, spice, placement):
+    """NAME.gds, NAME.spice and NAME.json (the placement) in out_dir."""
+    out_dir = Path(out_dir)
+    if out_dir.exists() and not out_dir.is_dir():
+        raise ValueError(f"-o: {out_dir} exists and is not a folder")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    drawing.write(out_dir / f"{name}.gds")
+    (out_dir / f"{name}.spice").write_text(spice)
+    (out_dir / f"{name}.json").write_text(placement)
 
 
 def contact_row(start, end, size, space, border=0.0):

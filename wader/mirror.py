@@ -2,14 +2,13 @@
 
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 
 from . import mos
 from . import placement as places
 from .devices import tap_ring
-from .layout import Drawing, on_grid
+from .layout import Drawing, on_grid, write_views
 from .placement import Tracks
 from .tech import MOS, RULES as R, TRACK_SPACE, TRACK_WIDTH, mos_subckt
 
@@ -165,13 +164,7 @@ def generate(name, out_dir, mirror):
     top = drawing.cell(name)
     _draw(drawing, top, mirror, placement)
 
-    out_dir = Path(out_dir)
-    if out_dir.exists() and not out_dir.is_dir():
-        raise MirrorError(f"-o: {out_dir} exists and is not a folder")
-    out_dir.mkdir(parents=True, exist_ok=True)
-    drawing.write(out_dir / f"{name}.gds")
-    (out_dir / f"{name}.spice").write_text(netlist(name, mirror, placement))
-    (out_dir / f"{name}.json").write_text(placement.to_json() + "\n")
+    write_views(drawing, out_dir, name, netlist(name, mirror, placement), placement.to_json() + "\n")
     return placement
 
 

@@ -1,13 +1,11 @@
 """Unit-resistor array: common-centroid res_high_po units, dummies and a guard ring."""
 
-from pathlib import Path
-
 import klayout.db as kdb
 
 from . import placement as places
 from . import router
 from .devices import HEAD, precision_implants, res_high_po, tap_ring
-from .layout import Drawing, on_grid
+from .layout import Drawing, on_grid, write_views
 from .mos import via1
 from .tech import RULES as R, TRACK_SPACE, TRACK_WIDTH, res_length, res_subckt
 
@@ -58,11 +56,7 @@ def generate(name, out_dir, units, width=DEFAULT_WIDTH, length=None, rows=1, gro
              for unit in placement.active() for net in unit_nets(unit)}
     draw_array(drawing, top, placement, device, heads, exits, guard)
 
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    drawing.write(out_dir / f"{name}.gds")
-    (out_dir / f"{name}.spice").write_text(netlist(name, placement, width, length))
-    (out_dir / f"{name}.json").write_text(placement.to_json() + "\n")
+    write_views(drawing, out_dir, name, netlist(name, placement, width, length), placement.to_json() + "\n")
     return placement
 
 

@@ -2,13 +2,12 @@
 
 import json
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as kdb
 
 from . import mos
 from .devices import tap_ring
-from .layout import Drawing, on_grid
+from .layout import Drawing, on_grid, write_views
 from .placement import Tracks
 from .tech import MOS, RULES as R, TRACK_SPACE, TRACK_WIDTH, mos_subckt
 
@@ -146,13 +145,7 @@ def generate(name, out_dir, leg):
     top = drawing.cell(name)
     _draw(drawing, top, leg, rows)
 
-    out_dir = Path(out_dir)
-    if out_dir.exists() and not out_dir.is_dir():
-        raise SwitchError(f"-o: {out_dir} exists and is not a folder")
-    out_dir.mkdir(parents=True, exist_ok=True)
-    drawing.write(out_dir / f"{name}.gds")
-    (out_dir / f"{name}.spice").write_text(netlist(name, leg, rows))
-    (out_dir / f"{name}.json").write_text(placement_json(name, leg, rows))
+    write_views(drawing, out_dir, name, netlist(name, leg, rows), placement_json(name, leg, rows))
     return rows
 
 
