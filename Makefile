@@ -20,7 +20,7 @@ MIRRORS := build/m14/m14.gds build/trim_mirror/trim_mirror.gds \
 	build/trim_unit_8/trim_unit_8.gds build/trim_unit_5p6/trim_unit_5p6.gds
 
 cells: build/ra/ra.gds build/ra_rows/ra_rows.gds build/ra_narrow/ra_narrow.gds build/ra_wide/ra_wide.gds \
-	build/ra_ladder/ra_ladder.gds $(SWITCHES) $(MIRRORS)
+	build/ra_ladder/ra_ladder.gds $(SWITCHES) $(MIRRORS) build/trim/trim_dac/trim_dac.gds
 
 # both ladders' resistors, interleaved and wired by the router
 build/ra_ladder/ra_ladder.gds: $(STAMP) $(SOURCES)
@@ -41,6 +41,10 @@ build/trim_unit_8/trim_unit_8.gds: $(STAMP) $(SOURCES)
 build/trim_unit_5p6/trim_unit_5p6.gds: $(STAMP) $(SOURCES)
 	$(MIRROR) --dev nfet_01v8_lvt --w 0.505 --l 12 --ratio 1:4 --pattern BAB --dummies 1 --split --ref-stack 2 \
 		-o build/trim_unit_5p6
+
+# the signed trim DAC, its bias and a test cell of one of each
+build/trim/trim_dac/trim_dac.gds: $(STAMP) $(SOURCES)
+	$(PYTHON) -m wader prim trimdac -o build/trim
 
 # one switch pair for every leg of a ladder, sized by wader/legs.py
 define SWITCH_RULE
@@ -63,7 +67,8 @@ build/ra_wide/ra_wide.gds: $(STAMP) $(SOURCES)
 	$(RESARRAY) --units 4 --width 5.73 --length 10 --centroid --guard ptap -o build/ra_wide
 
 rules: cells
-	for cell in ra ra_rows ra_narrow ra_wide ra_ladder m14 trim_mirror trim_unit_8 trim_unit_5p6; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
+	for cell in ra ra_rows ra_narrow ra_wide ra_ladder m14 trim_mirror trim_unit_8 trim_unit_5p6 \
+		trim/trim_dac trim/trim_bias trim/trim_test; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
 
 signoff: cells
 	signoff run signoff/r2r.toml

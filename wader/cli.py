@@ -10,7 +10,7 @@ from . import placement as places
 from .tech import KIT, RES_HIGH_PO, KitError, kit_path
 
 # Options whose values may start with '-' as typed (--temp -20,85, --inject -20nA)
-SIGNED_OPTIONS = ("--temp", "--inject")
+SIGNED_OPTIONS = ("--temp", "--inject", "--ibias")
 NUMBER_START = re.compile(r"^-\.?\d")
 
 SWITCH_DEVICES = "pfet_01v8_lvt,nfet_01v8_lvt"
@@ -120,6 +120,12 @@ def build_parser():
     mirror.add_argument("--kit", default=KIT)
     mirror.add_argument("-o", "--out", required=True)
 
+    dac = kinds.add_parser("trimdac", help="the signed trim DAC, the trim bias and a test cell of one of each")
+    dac.add_argument("--units", type=whole(1), default=63, help="unit devices a DAC: 63, as 31 double units and one")
+    dac.add_argument("--ibias", type=float, default=1e-6, help="bias current in A that the bias is drawn for")
+    dac.add_argument("--kit", default=KIT)
+    dac.add_argument("-o", "--out", required=True)
+
     ladder = commands.add_parser("ladder", help="r2r_core")
     for option in ("--bits", "--r", "--trim-msb", "-o"):
         ladder.add_argument(option)
@@ -215,6 +221,26 @@ def mirror(args):
     return 0
 
 
+def trimdac(args):
+    from . import trim, trimbias
+
+    kit_path(args.kit)
+    if args.units != trim.MAGNITUDE:
+        raise UsageError(f"--units: {args.units} is not a form of the trim DAC, allowed: {trim.MAGNITUDE}")
+    if not args.ibias > 0:
+        raise UsageError(f"--ibias: {args.ibias:g} A is not a positive current")
+    # the unit follows ibias one to one, and the window of 0.140 to 0.150 LSB is about 7 % wide
+    if abs(args.ibias / trimbias.IBIAS - 1) > 0.03:
+        raise UsageError(f"--ibias: the bias is drawn for {trimbias.IBIAS:g} A, and {args.ibias:g} A "
+                         "would move the unit out of its window")
+    out = writable(args.out)
+    trim.generate("trim_dac", out / "trim_dac")
+    trimbias.generate("trim_bias", out / "trim_bias")
+    trim.generate_test("trim_test", out / "trim_test")
+    print(f"wader: wrote trim_dac, trim_bias and trim_test in {out}, each as .gds, .spice and .json")
+    return 0
+
+
 def writable(path):
     """The output folder, or a one-line error when it cannot be one."""
     out = Path(path)
@@ -255,6 +281,8 @@ def main(argv=None):
             return ladderarray(args)
         if args.command == "prim" and args.primitive == "mirror":
             return mirror(args)
+        if args.command == "prim" and args.primitive == "trimdac":
+            return trimdac(args)
         if args.command == "check":
             return check(args)
         call = f"{args.command} {args.primitive}" if args.command == "prim" else args.command

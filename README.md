@@ -2,7 +2,7 @@
 
 Wader draws matched layout primitives for SKY130 (sky130A) in Python with klayout.db, and builds from them a trimmed 12-bit differential R-2R ladder core that runs from 1.2 V. The core is meant for an audio-band DAC in a microcontroller that has no 2.7 V boost rail. Every generator writes the GDS and the SPICE netlist from one placement, so a unit that is placed is a unit that is netlisted.
 
-The cells through layout and sign-off so far are the unit-resistor array `ra` (36 units of 20 kOhm), the 13 lvt switch pairs of one ladder (`sw_b0` to `sw_b11` and `sw_term`), `ra_ladder` with the 74 resistor units of both ladders wired as two R-2R ladders, and four current mirrors: `m14` (the mirror call as typed below), the trim DAC's sourcing mirror `trim_mirror`, and the weak-inversion trim units `trim_unit_8` and `trim_unit_5p6` (see `doc/mirror.rst`). Three small array variants (`ra_rows`, `ra_narrow`, `ra_wide`) keep the two-row wiring and the narrowest and widest kit widths clean in the same run. The switch legs are sized by `python3 -m wader.sizing`, which simulates the drawn finger and writes `wader/legs.py` (see `doc/switch.rst`). The resistor arrays are wired by Wader's own channel router (`wader/router.py`, see `doc/router.rst`). Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
+The cells through layout and sign-off so far are the unit-resistor array `ra` (36 units of 20 kOhm), the 13 lvt switch pairs of one ladder (`sw_b0` to `sw_b11` and `sw_term`), `ra_ladder` with the 74 resistor units of both ladders wired as two R-2R ladders, and four current mirrors: `m14` (the mirror call as typed below), the trim DAC's sourcing mirror `trim_mirror`, and the weak-inversion trim units `trim_unit_8` and `trim_unit_5p6` (see `doc/mirror.rst`). The signed trim DAC `trim_dac`, its bias `trim_bias` and a test cell `trim_test` of one of each are built too (see `doc/trim.rst`). Three small array variants (`ra_rows`, `ra_narrow`, `ra_wide`) keep the two-row wiring and the narrowest and widest kit widths clean in the same run. The switch legs are sized by `python3 -m wader.sizing`, which simulates the drawn finger and writes `wader/legs.py` (see `doc/switch.rst`). The resistor arrays are wired by Wader's own channel router (`wader/router.py`, see `doc/router.rst`). Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
 
 ## Set-up
 
@@ -37,6 +37,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/r2r.toml`, w
 | `wader check --rules build/ra` | the centroid and guard-ring rules on a built cell |
 | `wader check build/ra` | sign-off DRC and LVS (by `signoff`), then the two rules |
 | `wader prim mirror --dev nfet_01v8_lvt --w 2 --l 1 --ratio 1:4 --pattern ABBA --dummies 1 -o build/m14` | a current mirror of repeated unit transistors in common centroid |
+| `wader prim trimdac -o build/trim` | the trim DAC, the trim bias and the test cell, each in its own folder under `build/trim` |
 | `wader ladder`, `wader sim`, `wader trim`, `wader views` | not built yet; each says so and names its pending row |
 | `python3 -m wader.sizing [--write]` | the leg sizing at ss and -20 °C; `--write` rewrites `wader/legs.py` |
 
