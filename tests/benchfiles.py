@@ -42,3 +42,11 @@ def run_deck(folder, bench, header):
                             text=True, env=environment)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return result.stdout
+
+
+def post_fails_quietly(post, folder, printed, text=None):
+    """A post script's main on a folder without run.log (text None) or with a garbled one: exit 1, nothing printed."""
+    if text is not None:
+        (folder / "run.log").write_text(text)
+    assert post.main(folder) == 1
+    assert printed.readouterr().out == ""

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from benchfiles import ROOT, limit, load, run_deck
+from benchfiles import ROOT, limit, load, post_fails_quietly, run_deck
 
 from wader import switch
 from wader.legs import LEGS
@@ -143,10 +143,7 @@ def test_broken_log_is_refused(case):
 
 @pytest.mark.parametrize("case", ["missing file", "garbled"])
 def test_post_fails_without_printing(tmp_path, capsys, case):
-    if case == "garbled":
-        (tmp_path / "run.log").write_text(broken_logs()["garbled"])
-    assert post.main(tmp_path) == 1
-    assert capsys.readouterr().out == ""
+    post_fails_quietly(post, tmp_path, capsys, broken_logs()["garbled"] if case == "garbled" else None)
 
 
 def test_post_prints_the_three_figures(tmp_path, capsys):

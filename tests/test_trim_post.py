@@ -1,7 +1,7 @@
 """The trim bench's figures from its printed levels: range, largest step and mean unit."""
 
 import pytest
-from benchfiles import ROOT, load
+from benchfiles import ROOT, load, post_fails_quietly
 
 post = load(ROOT / "benches" / "trim_post.py", "trim_post")
 
@@ -104,10 +104,7 @@ def test_wrong_level_count_is_refused():
 
 @pytest.mark.parametrize("case", ["missing file", "garbled"])
 def test_post_fails_without_printing(tmp_path, capsys, case):
-    if case == "garbled":
-        (tmp_path / "run.log").write_text(broken_logs()["garbled"])
-    assert post.main(tmp_path) == 1
-    assert capsys.readouterr().out == ""
+    post_fails_quietly(post, tmp_path, capsys, broken_logs()["garbled"] if case == "garbled" else None)
 
 
 def test_post_prints_the_figures(tmp_path, capsys):
