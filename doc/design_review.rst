@@ -7,6 +7,8 @@ cases that its second round filed with the requirements. They were found by
 reading the plan and are run here as behavioural studies (below). Rows 12 to 16
 are the faults in ordinary operation from the same round, worked there with
 small ngspice decks and a nodal model of both ladders.
+Rows 19, 20 and 22 come from its third round and are held by the trim cells;
+the other rows of that round are not listed here yet.
 
 The lvt switch pair is the first part of ``r2r_core`` to be built. Its leg
 sizing, its driver test and its switch rows in the sign-off configuration hold
@@ -202,8 +204,11 @@ is not built yet and at its open item on the pending list.
      - ``trim_mirror`` is a 1:1 ``pfet_01v8_lvt`` mirror of 48 µm² a side
        in common centroid. Its gain sigma over 40 samples at ss, -20 °C is
        held to 7 % at one and at 63 units by the binding rows
-       ``trim_mirror_sigma1`` and ``trim_mirror_sigma63``. The trim step row
-       over mismatch is not built yet: ``r2r:spec:trim_step``.
+       ``trim_mirror_sigma1`` and ``trim_mirror_sigma63``. The trim DAC uses
+       the same mirror, and its step over 40 samples at the six extreme
+       corners, the mirror's gain error included, is held to 0.25 LSB by the
+       binding row ``trim_test_step_mc`` on the test cell (worst 0.2155 LSB).
+       The core's own row is not built yet: ``r2r:spec:trim_step``.
    * - 16
      - The sweep built from weights agrees with the real curve at the
        carries but not between them. With 0.5 Ω in each trunk the real INL at
@@ -214,6 +219,38 @@ is not built yet and at its open item on the pending list.
        and a row of our own holds the sweep within 0.1 LSB of them.
      - The code agreement row of the linearity bench. Not built yet:
        ``r2r:spec:carry_agreement``.
+   * - 19
+     - A double unit drawn as one device of twice the width carries 2.1 to
+       2.5 single units in weak inversion, so the odd-to-even steps are 1.35
+       to 1.52 units at ss, -20 °C.
+     - blocker
+     - A double unit is two repeated single-unit devices.
+     - ``wader/trim.py`` draws each double unit as two devices of the unit's
+       size with one drain, and ``tests/test_trim.py`` reads the generated
+       SPICE at every magnitude. The step rows ``trim_test_step`` and
+       ``trim_test_step_mc`` hold it on the extracted test cell.
+   * - 20
+     - The unit window was read from the share of passing chips; a unit
+       mirrored from a diode at another drain voltage drifts 6 % over
+       corners.
+     - major
+     - Unit centred at 0.145 LSB and held within 0.140 to 0.150 LSB, the bias
+       reference at the units' drain voltage, the division from identical
+       devices.
+     - ``trim_bias`` holds its reference units' drain at ``vcm`` with an
+       amplifier. The sinking unit stays within 0.1417 to 0.1478 LSB at the
+       seven corners (binding rows ``trim_test_unit_sink_low`` and
+       ``_high``). The sourcing unit sits on the mirror's diode and misses at
+       ss, -20 °C (0.1380) and ff, 85 °C (0.1523): ``miss:trim_test_unit``.
+   * - 22
+     - The trim bias tracks R only if ``ibias`` does.
+     - minor
+     - The benches make ``ibias`` from a reference voltage over a kit
+       ``res_high_po`` at the same corner.
+     - The ``trim`` and ``quiescent`` benches make ``ibias`` from 1.0 V over
+       one ``res_high_po`` of 1.41 µm by 4,275.25 µm. The crossings with the
+       resistors high and low are not run on the trim cells yet:
+       ``brief:run:crossings``.
 
 Studies of the second review
 ----------------------------

@@ -254,8 +254,10 @@ A sinking unit stays inside 0.140 to 0.150 LSB at every corner. A sourcing unit
 sits on the mirror's diode instead, whose voltage moves by 0.34 V over the
 corners, and it leaves the window at ss and -20 °C and at tt and ff, 85 °C. The
 bias can hold only one drain voltage, so the sourcing side is listed as a miss
-(``miss:trim_test_unit``). Holding the sum node at ``vcm`` when sourcing, or the
-architecture's mirrorless scheme, would remove it. The same run with a diode
+(``miss:trim_test_unit``). A cascode between the sum node and the diode cannot
+hold the units' drain at ``vcm`` when sourcing, because at ss and -20 °C the
+diode sits at 0.49 V, below ``vcm``. The architecture's mirrorless scheme, with
+sourcing units of their own, would remove the miss. The same run with a diode
 reference of 21 units (ratio 672) spreads by 6.6 % over the corners against the
 window's 7.1 % and misses at ff and 85 °C, which no unit count fixes.
 
@@ -426,10 +428,24 @@ It passes, and the row is binding. In the same sign-off run:
 
 The worst step of the 240 samples is 0.2155 LSB (ff and 85 °C, sample 26).
 The samples move the bias chain as well, so the step here includes the bias's
-spread of 3 % to 3.4 % (Trim bias above), and so does the range, whose least
-sample (8.04 LSB at ss and -20 °C) comes within 0.5 % of the 8 LSB the test
-cell's row asks at nominal. That row does not read the samples. The core's
-eight DACs share one bias, so all eight move together.
+spread of 3 % to 3.4 % (Trim bias above). The core's eight DACs share one
+bias, so all eight move together.
+
+The reach moves more than the step. At ss and -20 °C it moves by about 3.5 %
+a sample when sinking (the bias chain) and 4.7 % when sourcing (the bias chain
+and the mirror's gain, 3.1 % at 63 units), so the nominal 8.70 LSB there is
+less than two of these sigmas above 8 LSB. The stretch row
+``trim_test_range_mc`` prints the reach of every sample against 8 LSB. In the
+sign-off run above the least reach is 8.04 LSB (ss and -20 °C). The schematic
+study ``python3 benches/study/trim_dac.py`` draws its own seeds 1 to 40. It
+took 1,418 s for its 247 runs on three workers, with CI running beside it.
+Its nominal figures agree with the table above to 0.0002 LSB, its worst step
+is 0.2119 LSB (ff and -20 °C) and no sample steps over 0.25 LSB, but its least
+reach is 7.69 LSB at ss and -20 °C and 7.95 LSB at tt and -20 °C. The reach
+over mismatch therefore holds 8 LSB in sign-off's samples and not in every set
+of 40. The specification's ``trim_range`` reads the nominal reach. A margin
+over mismatch would need a larger unit, which the 0.140 to 0.150 LSB window
+of the plan does not allow, or less spread in the bias chain.
 
 Quiescent current
 ~~~~~~~~~~~~~~~~~
