@@ -162,13 +162,14 @@ def generate(name, out_dir, mirror):
     placement = build_placement(mirror)
     drawing = Drawing()
     top = drawing.cell(name)
-    _draw(drawing, top, mirror, placement)
+    draw(drawing, top, mirror, placement)
 
     write_views(drawing, out_dir, name, netlist(name, mirror, placement), placement.to_json() + "\n")
     return placement
 
 
-def _draw(drawing, top, mirror, placement):
+def draw(drawing, top, mirror, placement):
+    """The mirror's units, wiring and ring drawn into top (also as a sub-cell of a larger cell); the ring."""
     cell, row, bar = unit_cell(drawing, f"{top.name}_unit", mirror)
     placement.pitch_x = on_grid(row.diff.width() + UNIT_GAP)
     source_x, drain_x = (x for _, x in row.columns)

@@ -444,7 +444,7 @@ def draw_bottom(drawing, top, floor, lines):
 
     # the mirror right of the decoder's n-well, with the steering strip next to its output
     sourcing = drawing.cell(f"{top.name}_mirror")
-    ring = mirrors._draw(drawing, sourcing, SOURCING, mirrors.build_placement(SOURCING))
+    ring = mirrors.draw(drawing, sourcing, SOURCING, mirrors.build_placement(SOURCING))
     ref = pin_centre(drawing, sourcing, "met2_pin", "ref")
     out = pin_centre(drawing, sourcing, "met2_pin", "out")
     stub = mirrors.PIN_LENGTH / 2
