@@ -10,7 +10,7 @@ from wader import resarray
 from wader.checks import centroid, run_rules
 from wader.devices import HEAD
 from wader.layout import UNIT_PROPERTY
-from wader.tech import res_length
+from wader.hand import res_length
 
 FAULTS = Path(__file__).parent / "faults"
 WIDTH = 1.41

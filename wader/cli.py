@@ -1,9 +1,11 @@
 """The wader command line."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from . import placement as places
@@ -29,7 +31,7 @@ class UsageError(Exception):
 
 class Parser(argparse.ArgumentParser):
     def error(self, message):
-        raise UsageError(message)
+        raise UsageError(message.removeprefix("argument "))
 
 
 def join_signed(argv):
@@ -47,12 +49,19 @@ def join_signed(argv):
     return joined
 
 
+def finite_float(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a finite number")
+    return value
+
+
 def positive_float():
     def convert(text):
-        try:
-            value = float(text)
-        except ValueError:
-            raise argparse.ArgumentTypeError(f"'{text}' is not a number")
+        value = finite_float(text)
         if value <= 0:
             raise argparse.ArgumentTypeError(f"{text} must be above zero")
         return value
@@ -122,7 +131,7 @@ def build_parser():
 
     dac = kinds.add_parser("trimdac", help="the signed trim DAC, the trim bias and a test cell of one of each")
     dac.add_argument("--units", type=whole(1), default=63, help="unit devices a DAC: 63, as 31 double units and one")
-    dac.add_argument("--ibias", type=float, default=1e-6, help="bias current in A that the bias is drawn for")
+    dac.add_argument("--ibias", type=finite_float, default=1e-6, help="bias current in A that the bias is drawn for")
     dac.add_argument("--kit", default=KIT)
     dac.add_argument("-o", "--out", required=True)
 
@@ -244,11 +253,28 @@ def trimdac(args):
 def writable(path):
     """The output folder, or a one-line error when it cannot be one."""
     out = Path(path)
-    for folder in [out, *out.parents]:
-        if folder.exists():
-            if not folder.is_dir():
-                raise UsageError(f"-o: {folder} exists and is not a folder")
-            break
+    missing = []
+    made = []
+    try:
+        for folder in [out, *out.parents]:
+            if folder.exists():
+                if not folder.is_dir():
+                    raise UsageError(f"-o: {folder} exists and is not a folder")
+                break
+            missing.append(folder)
+
+        # Make the folders and a nameless file, then take them away again, because
+        # the generator may still refuse its input and must leave nothing behind.
+        for folder in reversed(missing):
+            folder.mkdir()
+            made.append(folder)
+        with tempfile.TemporaryFile(dir=out):
+            pass
+    except OSError as error:
+        raise UsageError(f"-o: {out} cannot be written ({error.strerror})") from None
+    finally:
+        for folder in reversed(made):
+            folder.rmdir()
     return out
 
 

@@ -33,6 +33,14 @@ def unit_resistance(width, length, temp_c):
     return head + body
 
 
+def res_length(width, ohms, temp_c=30.0):
+    """Body length that gives the resistance asked for, on the 5 nm grid."""
+    # resistance is linear in the drawn length
+    offset = unit_resistance(width, 0.0, temp_c)
+    slope = unit_resistance(width, 1.0, temp_c) - offset
+    return tech.snap((ohms - offset) / slope)
+
+
 # MOS mismatch
 
 MISMATCH_TERM = re.compile(

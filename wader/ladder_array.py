@@ -2,9 +2,10 @@
 
 from . import placement as places
 from .devices import res_high_po
+from .hand import res_length
 from .layout import Drawing, on_grid, write_views
 from .resarray import DEFAULT_OHMS, DEFAULT_WIDTH, UNIT_SPACE, draw_array
-from .tech import res_length, res_subckt
+from .tech import res_subckt
 
 LADDERS = ("a", "b")
 BITS = 12

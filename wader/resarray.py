@@ -5,9 +5,10 @@ import klayout.db as kdb
 from . import placement as places
 from . import router
 from .devices import HEAD, precision_implants, res_high_po, tap_ring
+from .hand import res_length
 from .layout import Drawing, on_grid, write_views
 from .mos import via1
-from .tech import RULES as R, TRACK_SPACE, TRACK_WIDTH, res_length, res_subckt
+from .tech import RULES as R, TRACK_SPACE, TRACK_WIDTH, res_subckt
 
 DEFAULT_WIDTH = 1.41
 DEFAULT_OHMS = 20e3

@@ -35,6 +35,7 @@ def model_library(kit=KIT):
 # GDS layer and datatype
 LAYERS = {
     "nwell": (64, 20),
+    "dnwell": (64, 18),
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
@@ -184,16 +185,6 @@ RES_HIGH_PO = {
 def res_subckt(width):
     tag = f"{width:.2f}".replace(".", "p")
     return f"sky130_fd_pr__res_high_po_{tag}"
-
-
-def res_length(width, ohms, temp_c=30.0):
-    """Body length that gives the resistance asked for, on the 5 nm grid."""
-    from .hand import unit_resistance
-
-    # resistance is linear in the drawn length
-    offset = unit_resistance(width, 0.0, temp_c)
-    slope = unit_resistance(width, 1.0, temp_c) - offset
-    return snap((ohms - offset) / slope)
 
 
 def on_grid_half(width):
