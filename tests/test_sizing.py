@@ -10,15 +10,16 @@ import pytest
 from wader import legs, sizing
 from wader.tech import model_library
 
-UNTRIMMED = [f"b{bit}" for bit in range(8)]
-KEYS = {"fingers", "stack", "width_p", "width_n", "current_ua", "drop_uv", "random_uv", "gate_um2"}
+UNTRIMMED = [f"b{bit}" for bit in range(8)] + ["term"]
+KEYS = {"fingers", "stack", "width_p", "width_n", "current_ua", "drop_uv", "random_uv", "gate_um2", "devices"}
 TOLERANCE = 0.005
 
-# R*W at ss, -20 C from the finger deck, for the arithmetic tests
-CURVE = sizing.Curve([1.0, 5.0, 10.0, 21.3, 42.5, 85.0, 170.0],
-                     [89.6e3, 110.8e3, 110.3e3, 107.9e3, 106.9e3, 106.4e3, 106.2e3])
-CURRENTS = sizing.leg_currents(38802.0)
-COEFFICIENT = 0.195
+# R*W at ss, -20 C and 1 mV of the finger at pmos/nmos 0.25, for the arithmetic tests
+CURVE = sizing.Curve([0.5, 1.5, 2.5, 4.5, 6.5, 8.5, 10.5, 15.0, 21.0, 30.0, 40.0],
+                     [39.20e3, 49.60e3, 43.58e3, 37.83e3, 35.59e3, 35.02e3, 34.84e3, 34.79e3, 34.89e3,
+                      34.80e3, 34.69e3], 0.25)
+CURRENTS = sizing.leg_currents(38803.0)
+COEFFICIENT = 0.150
 
 
 def ratio(name):
@@ -26,40 +27,66 @@ def ratio(name):
     return Fraction(leg["stack"], leg["fingers"])
 
 
+def flat_curve(rw, ratio=0.5):
+    return sizing.Curve([0.42, 20.0, 45.0], [rw, rw, rw], ratio)
+
+
 # generated table
 
 def test_table_has_exactly_the_agreed_names():
     lines = Path(legs.__file__).read_text().splitlines()
     assert lines[0] == sizing.HEADER
-    assert [name for name in vars(legs) if name.isupper()] == ["DROP_UV", "FINGER", "LEGS"]
-    assert set(legs.FINGER) == {"width_p", "width_n", "length_p", "length_n"}
+    assert [name for name in vars(legs) if name.isupper()] == ["DROP_UV", "RATIO", "FINGER", "WIDE", "LEGS"]
+    assert legs.FINGER == {"width_n": legs.FINGER["width_n"], "width_p": legs.FINGER["width_p"],
+                           "length_n": 0.35, "length_p": 0.35}
+    assert set(legs.WIDE) == {"width_n", "width_p"}
     assert list(legs.LEGS) == list(sizing.LEG_NAMES)
     for entry in legs.LEGS.values():
         assert set(entry) == KEYS
 
 
 def test_untrimmed_legs_are_one_finger_at_power_of_two_ratios():
-    for name in UNTRIMMED + ["term"]:
+    for name in UNTRIMMED:
         assert legs.LEGS[name]["width_p"] == legs.FINGER["width_p"]
         assert legs.LEGS[name]["width_n"] == legs.FINGER["width_n"]
-    for lower, upper in zip(UNTRIMMED, UNTRIMMED[1:]):
+    for lower, upper in zip(UNTRIMMED[:8], UNTRIMMED[1:8]):
         assert ratio(lower) == 2 * ratio(upper)
     assert ratio("term") == ratio("b0")
     top = ratio("b7")
     assert top.numerator == 1 and top.denominator & (top.denominator - 1) == 0
 
 
+def test_trimmed_legs_share_the_wide_finger_at_n_2n_4n_8n():
+    count = legs.LEGS["b8"]["fingers"]
+    for step, name in enumerate(sizing.TRIMMED):
+        entry = legs.LEGS[name]
+        assert entry["fingers"] == count * 2 ** step and entry["stack"] == 1, name
+        assert (entry["width_n"], entry["width_p"]) == (legs.WIDE["width_n"], legs.WIDE["width_p"]), name
+    assert legs.WIDE["width_n"] <= sizing.WIDE_MAX
+
+
 def test_table_meets_its_own_limits():
+    assert sizing.DROP_MIN_UV <= legs.DROP_UV <= sizing.DROP_MAX_UV
+    for finger in (legs.FINGER, legs.WIDE):
+        assert finger["width_p"] == sizing.pmos_width(finger["width_n"], legs.RATIO)
+        assert not sizing.on_bin_edge(finger["width_n"], legs.RATIO)
     for name, entry in legs.LEGS.items():
-        assert abs(entry["drop_uv"] - legs.DROP_UV) <= 0.05, name
-        assert entry["width_n"] == sizing.nmos_width(entry["width_p"])
+        fingers, stack = entry["fingers"], entry["stack"]
+        assert entry["devices"] == 2 * fingers * (stack + 1) + sizing.DRIVERS, name
+        gate = fingers * (stack + 1) * 0.35 * (entry["width_n"] + entry["width_p"])
+        assert entry["gate_um2"] == pytest.approx(gate, abs=0.006), name
         if name in sizing.TRIMMED:
-            assert entry["stack"] == 1 and entry["width_p"] <= sizing.WIDE_MAX
+            # one grid step of the wide finger moves its drop by about 0.1 uV
+            assert abs(entry["drop_uv"] - legs.DROP_UV) <= 0.1, name
         else:
-            assert entry["random_uv"] <= sizing.RANDOM_MAX_UV
-    assert 0 < legs.DROP_UV <= sizing.DROP_MAX_UV
-    devices = sum(4 * entry["fingers"] * entry["stack"] + 8 for entry in legs.LEGS.values())
-    assert 2 * devices <= sizing.DEVICE_LIMIT
+            assert abs(entry["drop_uv"] - legs.DROP_UV) <= 0.011, name
+            assert entry["random_uv"] <= sizing.RANDOM_MAX_UV, name
+    devices = sizing.LADDERS * sum(entry["devices"] for entry in legs.LEGS.values()) + sizing.BANK_DUMMIES
+    assert devices <= sizing.DEVICE_LIMIT
+
+
+def test_bin_edges_match_the_kit_models():
+    sizing.check_model_edges()
 
 
 # arithmetic
@@ -80,38 +107,110 @@ def test_stack_keeps_its_exact_ratio(exponent):
         assert sigma * 900.0 / math.sqrt(fingers * stack) <= sizing.RANDOM_MAX_UV
 
 
+def test_shared_stack_counts_and_length():
+    single = sizing.Leg("b7", 1e-6, 1, 1, 5.0, 1.25, 35e3, 0.05)
+    assert single.finger_count == 2 and single.devices == 8
+    assert single.length_um == pytest.approx(2 * 0.63 + 0.17)
+    shared = sizing.Leg("b3", 1e-6, 2, 4, 5.0, 1.25, 35e3, 0.05)
+    assert shared.finger_count == 10 and shared.devices == 24
+    assert shared.length_um == pytest.approx(2 * (0.63 + 2 * 0.60) + 4 * 0.63 + 0.17)
+    assert shared.area_um2 == pytest.approx(shared.length_um * (5.0 + 1.25 + 6.0) + 10.0)
+    assert shared.drop_uv == pytest.approx(1e-6 * 2 * 35e3 / 5.0 * 1e6)
+    assert shared.random_uv == pytest.approx(0.05 / math.sqrt(8) * shared.drop_uv)
+
+
 def test_design_on_a_fixed_curve():
     design = sizing.size_legs(1000.0, 3, CURVE, CURRENTS, COEFFICIENT)
     assert design.drop_uv <= 1000.0
-    for name in UNTRIMMED + ["term"]:
+    for name in UNTRIMMED:
         leg = design.legs[name]
-        assert leg.width_p == design.width_p
+        assert (leg.width_n, leg.width_p) == (design.width_n, design.width_p)
         assert leg.drop_uv == pytest.approx(design.drop_uv, rel=1e-12)
-    for name in sizing.TRIMMED:
+    count = design.wide_fingers
+    for step, name in enumerate(sizing.TRIMMED):
         leg = design.legs[name]
-        assert leg.stack == 1 and leg.width_p <= sizing.WIDE_MAX
-        # one grid step of a wide finger moves its drop by well under 0.1 uV
+        assert (leg.fingers, leg.stack) == (count * 2 ** step, 1)
+        assert leg.width_n == design.wide_n <= sizing.WIDE_MAX
         assert leg.drop_uv == pytest.approx(design.drop_uv, abs=0.1)
+    assert count > 1
+    assert CURVE.width_for(design.drop_uv * 1e-6 * (count - 1) / CURRENTS["b8"]) > sizing.WIDE_MAX
     assert Fraction(design.legs["b7"].stack, design.legs["b7"].fingers) == Fraction(1, 8)
+    assert design.devices == 2 * sum(leg.devices for leg in design.legs.values()) + 24
+
+
+def test_wide_finger_just_past_the_tall_tier_takes_one_more():
+    rw = 25e3
+    current = CURRENTS["b8"]
+    at_limit = current * rw / sizing.WIDE_MAX * 1e6
+    assert sizing.wide_finger(at_limit * 1.001, flat_curve(rw), CURRENTS)[0] == 1
+    count, width = sizing.wide_finger(at_limit * 0.999, flat_curve(rw), CURRENTS)
+    assert count == 2 and width == pytest.approx(sizing.WIDE_MAX / (2 * 0.999), abs=0.005)
+
+
+def test_wide_finger_steps_off_a_bin_edge():
+    # two fingers of 28 um would put the pmos at 7 um, exactly on its edge
+    rw = 25e3
+    drop = CURRENTS["b8"] * rw / 56.0 * 1e6
+    count, width = sizing.wide_finger(drop, flat_curve(rw, 0.25), CURRENTS)
+    assert count == 2
+    assert abs(width - 28.0) <= 0.02 and sizing.pmos_width(width, 0.25) != 7.0
+
+
+def test_bin_edges_in_either_device():
+    assert sizing.on_bin_edge(5.0, 0.25)
+    assert sizing.on_bin_edge(10.0, 0.5)
+    assert sizing.on_bin_edge(2.2, 0.25)
+    assert not sizing.on_bin_edge(10.1, 0.5)
+    assert sizing.pmos_width(1.0, 0.25) == sizing.MIN_WIDTH
 
 
 def candidate(area, devices, drop=900.0, width=10.0):
-    return SimpleNamespace(area_um2=area, devices=devices, drop_uv=drop, width_p=width)
+    return SimpleNamespace(area_um2=area, devices=devices, drop_uv=drop, width_n=width)
 
 
 def test_least_area_in_either_order():
-    small_but_too_many = candidate(12000.0, 1200)
-    best = candidate(15000.0, 980)
-    tied = candidate(15000.0, 990)
-    large = candidate(18000.0, 700)
-    candidates = [small_but_too_many, large, tied, best]
-    assert sizing.least_area(candidates) is best
-    assert sizing.least_area(candidates[::-1]) is best
+    small_but_too_many = candidate(5000.0, 1001)
+    at_limit = candidate(6000.0, 1000)
+    tied_with_more = candidate(7000.0, 990)
+    tied_with_fewer = candidate(7000.0, 980)
+    large = candidate(9000.0, 700)
+    candidates = [small_but_too_many, at_limit, large, tied_with_more, tied_with_fewer]
+    assert sizing.least_area(candidates) is at_limit
+    assert sizing.least_area(candidates[::-1]) is at_limit
+    assert sizing.least_area([tied_with_more, tied_with_fewer, large]) is tied_with_fewer
+    assert sizing.least_area([large, tied_with_fewer, tied_with_more]) is tied_with_fewer
 
 
 def test_least_area_with_nothing_feasible():
     with pytest.raises(ValueError):
         sizing.least_area([candidate(10000.0, 1001)])
+
+
+MODELS = """
+.subckt sky130_fd_pr__nfet_test d g s b
+.model m.1 nmos
++ level = 54 lmin = 2.5E-7 lmax = 5E-7 wmin = 4.2E-7
++ wmax = 1E-6
+.model m.2 nmos
++ level = 54 lmin = 2.5E-7 lmax = 5E-7 wmin = 1E-6 wmax = 1.01E-3
+.model m.3 nmos
++ level = 54 lmin = 1.5E-7 lmax = 2.5E-7 wmin = 3E-6 wmax = 1.01E-3
+.ends sky130_fd_pr__nfet_test
+"""
+
+
+def test_model_edges_from_cards():
+    assert sizing.model_edges(MODELS, "sky130_fd_pr__nfet_test", 0.35) == (1.0,)
+    assert sizing.model_edges(MODELS, "sky130_fd_pr__nfet_test", 0.25) == (1.0,)
+
+
+def test_model_edges_garbled():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        sizing.model_edges(MODELS, "sky130_fd_pr__pfet_test", 0.35)
+    with pytest.raises(ValueError, match="covers"):
+        sizing.model_edges(MODELS, "sky130_fd_pr__nfet_test", 0.6)
+    with pytest.raises(ValueError, match="wmax"):
+        sizing.model_edges(MODELS.replace("wmax = 1E-6", "wmax = one"), "sky130_fd_pr__nfet_test", 0.35)
 
 
 # bad input
@@ -122,16 +221,33 @@ def test_bad_drop(drop):
         sizing.size_legs(drop, 3, CURVE, CURRENTS, COEFFICIENT)
 
 
+@pytest.mark.parametrize("value", [0.0, -0.5, float("nan"), "half", True])
+def test_bad_ratio(value):
+    with pytest.raises(ValueError, match="ratio"):
+        sizing.pmos_width(5.0, value)
+    with pytest.raises(ValueError, match="ratio"):
+        sizing.Curve([1.0, 2.0], [30e3, 30e3], value)
+
+
+def test_garbled_curve():
+    with pytest.raises(ValueError, match="distinct"):
+        sizing.Curve([5.0], [30e3], 0.5)
+    with pytest.raises(ValueError, match="positive"):
+        sizing.Curve([1.0, 2.0], [30e3, -1.0], 0.5)
+    with pytest.raises(ValueError, match="outside"):
+        CURVE(40.5)
+
+
 def test_unknown_corner():
     with pytest.raises(ValueError, match="corner"):
-        sizing.finger_rw([10.0], corner="xx")
+        sizing.finger_rw([10.0], 0.5, corner="xx")
 
 
 def test_width_under_kit_minimum():
     with pytest.raises(ValueError, match="minimum"):
-        sizing.nmos_width(0.3)
+        sizing.pmos_width(0.3, 0.5)
     with pytest.raises(ValueError, match="minimum"):
-        sizing.finger_sigma([0.3])
+        sizing.finger_sigma([0.3], 0.5)
     with pytest.raises(ValueError):
         sizing.size_design(0.4, 3, CURVE, CURRENTS, COEFFICIENT)
 
@@ -150,32 +266,37 @@ def test_failed_run_raises():
 
 # two legs in ngspice
 
-def chain(name, top, bottom, entry, gates, swapped=False):
-    """P strings of S fingers between top and bottom, pmos and nmos chains apart."""
-    width_p, width_n = entry["width_p"], entry["width_n"]
+def finger(name, drain, source, gate_n, gate_p, width_n, width_p):
+    return [f"xn{name} {drain} {gate_n} {source} vcm sky130_fd_pr__nfet_01v8_lvt w={width_n:g} l=0.35",
+            f"xp{name} {drain} {gate_p} {source} vcm sky130_fd_pr__pfet_01v8_lvt w={width_p:g} l=0.35"]
+
+
+def switch_leg(tag, entry, swapped=False):
+    """P chains of S - 1 on fingers from the leg node into m, and P steering fingers from m to each output."""
+    width_n, width_p = entry["width_n"], entry["width_p"]
     if swapped:
-        width_p, width_n = width_n, width_p
-    devices = {"p": (sizing.PMOS, width_p, 0.35, "vcm"), "n": (sizing.NMOS, width_n, 0.15, "0")}
+        width_n, width_p = width_p, width_n
+    leg, middle = f"{tag}_leg", f"{tag}_m" if entry["stack"] > 1 else f"{tag}_leg"
     lines = []
-    for string in range(entry["fingers"]):
-        for kind, (model, width, length, body) in devices.items():
-            nodes = [top] + [f"{name}{kind}{string}_{stage}" for stage in range(1, entry["stack"])] + [bottom]
-            for stage in range(entry["stack"]):
-                lines.append(f"x{name}{kind}{string}_{stage} {nodes[stage]} {gates[kind]} {nodes[stage + 1]} "
-                             f"{body} {model} w={width:g} l={length:g}")
+    for chain in range(entry["fingers"]):
+        nodes = [leg] + [f"{tag}_c{chain}_{stage}" for stage in range(1, entry["stack"] - 1)] + [middle]
+        for stage in range(entry["stack"] - 1):
+            lines += finger(f"{tag}c{chain}_{stage}", nodes[stage], nodes[stage + 1], "on_n", "on_p",
+                            width_n, width_p)
+        lines += finger(f"{tag}i{chain}", middle, "iout", "sel", "selb", width_n, width_p)
+        lines += finger(f"{tag}v{chain}", middle, "vcm", "selb", "sel", width_n, width_p)
     return lines
 
 
 def leg_bench(name, entry, swapped=False):
-    """Leg current through a 2R of two units into the switch pair, on to iout, off to vcm."""
+    """Leg current through a 2R of two units into the switch leg, steered to iout."""
     tag = name + ("x" if swapped else "")
     lines = [
         f"i{tag} 0 {tag}_top dc {entry['current_ua']}u",
         f"xr{tag}0 {tag}_top {tag}_mid 0 sky130_fd_pr__res_high_po_1p41 l=85.505",
         f"xr{tag}1 {tag}_mid {tag}_leg 0 sky130_fd_pr__res_high_po_1p41 l=85.505",
     ]
-    lines += chain(f"{tag}on", f"{tag}_leg", "iout", entry, {"p": "on_p", "n": "on_n"}, swapped)
-    lines += chain(f"{tag}off", f"{tag}_leg", "vcm", entry, {"p": "off_p", "n": "off_n"}, swapped)
+    lines += switch_leg(tag, entry, swapped)
     lines.append(f"let drop_{tag} = v({tag}_leg) - 0.6")
     return lines
 
@@ -192,12 +313,13 @@ def simulated():
         f".lib {model_library()} ss",
         ".temp -20",
         ".option klu",
+        ".option reltol=1e-6 abstol=1e-15 vntol=1e-9",
         "viout iout 0 0.6",
         "vvcm vcm 0 0.6",
-        "von_p on_p 0 0",
         "von_n on_n 0 1.2",
-        "voff_p off_p 0 1.2",
-        "voff_n off_n 0 0",
+        "von_p on_p 0 0",
+        "vsel sel 0 1.2",
+        "vselb selb 0 0",
         *devices,
         ".control",
         "op",

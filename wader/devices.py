@@ -90,11 +90,11 @@ class Ring:
     met1_sides: list
 
 
-def tap_ring(drawing, cell, inner, kind="ptap", width=0.41, metal_sides=(0, 1, 2, 3)):
+def tap_ring(drawing, cell, inner, kind="ptap", width=0.41, metal_sides=(0, 1, 2, 3), well=True):
     """Closed, contacted tap ring whose inner edge is the box given.
 
     Sides are bottom, top, left and right; those left out of metal_sides get li only,
-    so met1 can cross them.
+    so met1 can cross them. An ntap ring fills its n-well unless well is False.
     """
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"--guard: unknown ring '{kind}', allowed: ptap, ntap")
@@ -115,9 +115,9 @@ def tap_ring(drawing, cell, inner, kind="ptap", width=0.41, metal_sides=(0, 1, 2
     for index in metal_sides:
         side = sides[index]
         drawing.box(cell, "met1", side.left, side.bottom, side.right, side.top)
-    if kind == "ntap":
-        well = outer.enlarged(0.18, 0.18)
-        drawing.box(cell, "nwell", well.left, well.bottom, well.right, well.top)
+    if kind == "ntap" and well:
+        box = outer.enlarged(0.18, 0.18)
+        drawing.box(cell, "nwell", box.left, box.bottom, box.right, box.top)
 
     half = R["licon.1"] / 2
     for index, side in enumerate(sides):

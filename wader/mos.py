@@ -31,6 +31,7 @@ class Gate:
     string: int               # index of the string, -1 for a dummy
     net_low: str = ""         # diffusion net on the left
     net_high: str = ""        # diffusion net on the right
+    role: str = ""            # what the gate does, for strips planned by plan_strip
 
 
 @dataclass
@@ -90,6 +91,34 @@ def plan_row(device, width, length, contacts, stack, x0, y0, prefix, dummies=Tru
     return row
 
 
+def plan_strip(device, width, length, contacts, roles, x0, y0, prefix):
+    """One diffusion strip of contact columns with a run of series gates between neighbours.
+
+    roles[i] lists the gates between contacts i and i + 1, left to right; the
+    nodes between series gates are named PREFIX<i>_<stage>.
+    """
+    if len(roles) != len(contacts) - 1:
+        raise ValueError("plan_strip: one run of gates between every two contacts")
+    x = x0 + END_DIFF
+    row = Row(device, width, length, kdb.DBox(x0, y0, x0, y0 + width))
+    for index, net in enumerate(contacts):
+        if index:
+            x += CONTACT_GAP
+        row.columns.append((net, on_grid(x + LICON / 2)))
+        x += LICON
+        if index == len(contacts) - 1:
+            break
+        run = roles[index]
+        for stage, role in enumerate(run):
+            x += CONTACT_GAP if stage == 0 else SERIES_GAP
+            low = net if stage == 0 else f"{prefix}{index}_{stage}"
+            high = contacts[index + 1] if stage == len(run) - 1 else f"{prefix}{index}_{stage + 1}"
+            row.gates.append(Gate(f"{prefix}{index}_{stage}", on_grid(x), on_grid(x + length), index, low, high, role))
+            x += length
+    row.diff = kdb.DBox(x0, y0, on_grid(x + END_DIFF), on_grid(y0 + width))
+    return row
+
+
 def shifted(row, dx):
     """The same row moved along x."""
     moved = Row(row.device, row.width, row.length, row.diff.moved(dx, 0))
@@ -97,7 +126,7 @@ def shifted(row, dx):
     for source, target in ((row.gates, moved.gates), (row.dummies, moved.dummies)):
         for gate in source:
             target.append(Gate(gate.name, on_grid(gate.left + dx), on_grid(gate.right + dx),
-                               gate.string, gate.net_low, gate.net_high))
+                               gate.string, gate.net_low, gate.net_high, gate.role))
     return moved
 
 

@@ -55,6 +55,10 @@ LAYERS = {
     "met3": (70, 20),
     "met3_label": (70, 5),
     "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -132,6 +136,20 @@ RULES = {
     "m3.1": 0.30,
     "m3.2": 0.30,
     "m3.4": 0.065,         # met3 enclosure of via2
+    "via3.1": 0.20,
+    "via3.2": 0.20,
+    "via3.4": 0.06,        # met3 enclosure of via3
+    "m4.1": 0.30,
+    "m4.2": 0.30,
+    "m4.3": 0.065,         # met4 enclosure of via3
+    "dnwell.2": 3.0,       # deep nwell width
+    "dnwell.3": 6.3,       # deep nwell spacing
+    "nwell.5a": 0.4,       # nwell over the deep nwell edge, outside
+    "nwell.6": 1.03,       # deep nwell enclosure of a hole in its nwell ring
+    "nwell.7": 4.5,        # deep nwell to nwell of another net
+    "difftap.11": 0.13,    # ptap to nwell spacing
+    "lu.2": 15.0,          # n-diffusion to p-tap, also inside a deep nwell (LU.2.1)
+    "lu.3": 15.0,          # p-diffusion to n-tap
 }
 
 # MOSFETs drawn by the generators: kit subcircuit, diffusion implant, threshold marker

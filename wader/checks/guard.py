@@ -22,60 +22,121 @@ def check(gds_path):
     def region(name):
         return kdb.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
-    layers = {name: region(name) for name in ("tap", "psdm", "nsdm", "nwell", "licon")}
-    rings = [polygon for polygon in layers["tap"].each() if polygon.holes()]
+    layers = {name: region(name) for name in ("tap", "psdm", "nsdm", "nwell", "dnwell", "licon")}
+    # Rings are found per implant, so a ptap ring butted against an ntap ring is still two.
+    rings = {"tap": closed(layers["tap"])}
+    for kind, implant in IMPLANT.items():
+        rings[kind] = closed(layers["tap"] & layers[implant])
+    wells = [kdb.Region(well) for well in layers["dnwell"].each()]
 
-    # devices and the ring each one needs
-    devices = [(body, "poly_res body", "ptap") for body in region("poly_res").each()]
-    for gate in (region("poly") & region("diff")).each():
-        in_well = not (kdb.Region(gate) & layers["nwell"]).is_empty()
-        devices.append((gate, "PMOS gate", "ntap") if in_well else (gate, "NMOS gate", "ptap"))
+    # devices, the ring each one needs and the deep n-well it sits in
+    def home(shape):
+        return next((well for well in wells if touches(well, shape)), None)
+
+    devices = [(body, "poly_res body", "ptap", home(body)) for body in region("poly_res").each()]
+    gates = list((region("poly") & region("diff")).each())
+    for gate in gates:
+        well = home(gate)
+        pmos = touches(layers["nwell"], gate)
+        what = ("PMOS gate" if pmos else "NMOS gate") + (" in deep n-well" if well is not None else "")
+        devices.append((gate, what, "ntap" if pmos else "ptap", well))
     if not devices:
         result.lines.append(f"guard_ring: FAIL no poly_res body or MOS gate in top cell {top.name}")
         return result
 
     faults = {}
-    for shape, what, kind in devices:
-        reason = ring_fault(shape, kind, rings, layers)
+    for shape, what, kind, home in devices:
+        reason = ring_fault(shape, kind, home, rings, layers)
         if reason:
-            faults.setdefault((what, reason), []).append(shape.bbox().center().to_dtype(layout.dbu))
+            faults.setdefault((what, reason), []).append(centre(shape, layout))
+    well_faults = 0
+    for well in wells:
+        inside = [gate for gate in gates if touches(well, gate)]
+        reason = well_fault(well, inside, rings, layers)
+        if reason:
+            faults.setdefault(("deep n-well", reason), []).append(centre(well, layout))
+            well_faults += 1
     for (what, reason), centres in faults.items():
         more = f" (and {len(centres) - 1} more)" if len(centres) > 1 else ""
         result.lines.append(f"guard_ring: {what} at ({centres[0].x:.3f}, {centres[0].y:.3f}) {reason}{more}")
 
-    count = sum(len(centres) for centres in faults.values())
+    count = sum(len(centres) for centres in faults.values()) - well_faults
+    missing = []
     if count:
-        result.lines.append(f"guard_ring: FAIL {count} of {len(devices)} devices lack a closed, contacted tap ring")
+        missing.append(f"{count} of {len(devices)} devices lack a closed, contacted tap ring")
+    if well_faults:
+        missing.append(f"{well_faults} of {len(wells)} deep n-wells lack a closed, contacted ntap ring")
+    if missing:
+        result.lines.append("guard_ring: FAIL " + " and ".join(missing))
     else:
         result.ok = True
         kinds = {}
-        for _, what, _ in devices:
+        for _, what, _, _ in devices:
             kinds[what] = kinds.get(what, 0) + 1
         counted = ", ".join(f"{what} {count}" for what, count in kinds.items())
         result.lines.append(f"guard_ring: PASS {len(devices)} devices inside closed, contacted tap rings ({counted})")
     return result
 
 
-def ring_fault(shape, kind, rings, layers):
+def ring_fault(shape, kind, home, rings, layers):
     """Why no ring around the shape will do, or None when one does."""
-    around = [ring for ring in rings if encloses(ring, shape)]
+    around = sorted((ring for ring in rings[kind] if encloses(ring, shape)), key=lambda ring: ring.bbox().area())
     if not around:
+        # A closed ring of the wrong or a missing implant says more than no ring at all. In a
+        # deep n-well the p-well ring around every nwell island is normal, so it is skipped there.
+        if home is None and any(encloses(ring, shape) for ring in rings["tap"]):
+            return f"has its tap ring not fully under {IMPLANT[kind]}"
         return f"is not inside a closed {kind} ring"
     reasons = []
     for ring in around:
         area = kdb.Region(ring)
-        implant = IMPLANT[kind]
-        if not (area - layers[implant]).is_empty():
-            reasons.append(f"has its tap ring not fully under {implant}")
-        elif kind == "ptap" and not (area & layers["nwell"]).is_empty():
+        if kind == "ptap" and touches(layers["nwell"], ring):
             reasons.append("has its ptap ring overlapping nwell")
         elif kind == "ntap" and not (area - layers["nwell"]).is_empty():
             reasons.append("has its ntap ring not fully inside nwell")
         elif (area & layers["licon"]).is_empty():
             reasons.append("has its tap ring without licon")
+        elif kind == "ptap" and home is not None and not (area - home).is_empty():
+            reasons.append("has no closed ptap ring inside its deep n-well")
+        elif kind == "ptap" and home is None and touches(layers["dnwell"], ring):
+            reasons.append("has its ptap ring over a deep n-well")
         else:
             return None
     return reasons[0]
+
+
+def well_fault(well, gates, rings, layers):
+    """Why no ntap ring on the deep n-well will do, or None when one does."""
+    around = sorted((ring for ring in rings["ntap"] if touches(well, ring)),
+                    key=lambda ring: -ring.bbox().area())
+    if not around:
+        return "has no closed ntap ring on it"
+    reasons = []
+    for ring in around:
+        area = kdb.Region(ring)
+        if not (area - well).is_empty():
+            reasons.append("has its ntap ring not fully inside the deep n-well")
+        elif not (area - layers["nwell"]).is_empty():
+            reasons.append("has its ntap ring not fully inside nwell")
+        elif (area & layers["licon"]).is_empty():
+            reasons.append("has its ntap ring without licon")
+        elif not all(encloses(ring, gate) for gate in gates):
+            reasons.append(f"has no ntap ring on it around all {len(gates)} of its gates")
+        else:
+            return None
+    return reasons[0]
+
+
+def closed(taps):
+    return [polygon for polygon in taps.merged().each() if polygon.holes()]
+
+
+def touches(area, polygon):
+    return not (kdb.Region(polygon) & area).is_empty()
+
+
+def centre(shape, layout):
+    return shape.bbox().center().to_dtype(layout.dbu)
 
 
 def encloses(ring, shape):

@@ -1,0 +1,607 @@
+"""Switch bank drawing: tiers of leg strips in one deep n-well, met3 tracks to the drivers and the pins."""
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from . import logic, mos
+from .devices import tap_ring
+from .layout import on_grid
+from .placement import Tracks
+from .router import draw as draw_routing, route
+from .tech import RULES as R
+from .tracks import Vertical, allocate
+
+HALF_VIA1 = R["via.1a"] / 2
+BAND = mos.BAR_GAP + mos.BAR            # diffusion edge to the far edge of a gate comb
+WELL_GAP = 1.7                          # ndiff top to pdiff bottom: both combs and their npc apart
+RAIL = 0.32                             # as tall as a via1's met1 pad, which sits flush on it
+RAIL_SPACE = R["m1.2"]
+TAP = R["licon.1"] + 2 * R["licon.7"]
+TAP_SPACE = R["difftap.3"]
+BLOCK_GAP = 2.0
+SET_PITCH = 6.0                         # strip height served by one set of four buses
+BUS_MIN = 0.3
+BUS_MAX = 1.5
+BUS_NETS = ("iout", "vcm", "leg", "m")
+# met2 under a via2 stacked on a via1: the adjacent-side enclosures of both, across and along
+PAD2 = (R["via2.1a"] + 2 * R["via2.5"], R["via.1a"] + 2 * R["m2.5"])
+RING = 0.41
+PTAP_CLEAR = 0.6                        # tiers to the vcm ptap ring
+PTAP_TO_WELL = 0.35
+NWELL_BAND = 1.6                        # n-well ring over the deep n-well edge
+NWELL_OUT = R["nwell.5a"]
+TRUNK = 2.0                             # iout and vcm trunks on met4
+TRACKS = Tracks(R["via2.1a"] + 2 * R["m3.4"], R["m3.2"])
+DRIVERS = {"n": ("nfet_01v8", 0.65, 0.15), "p": ("pfet_01v8", 1.0, 0.15)}
+PIN = 0.6
+GATE_BUS = 0.3
+UP_SPACING = 5.0                        # leg width for each up track of leg, iout and vcm
+UP_REACH = 3.0                          # iout and vcm buses run the whole tier, so their tracks may stray
+
+
+@dataclass
+class Tier:
+    legs: list
+    width_n: float
+    width_p: float
+    chains: bool
+    left: float = 0.0
+    right: float = 0.0
+    n_y: float = 0.0
+    taps: list = field(default_factory=list)     # left edges of the tap columns
+
+    @property
+    def p_y(self):
+        return on_grid(self.n_y + self.width_n + WELL_GAP)
+
+    @property
+    def below(self):
+        return BAND + (RAIL_SPACE + RAIL + RAIL_SPACE / 2 if self.chains else 0.2)
+
+    @property
+    def above(self):
+        return self.below
+
+    @property
+    def bottom(self):
+        return on_grid(self.n_y - self.below)
+
+    @property
+    def top(self):
+        return on_grid(self.p_y + self.width_p + self.above)
+
+    def vdd_rail(self):
+        y = self.n_y - BAND - RAIL_SPACE
+        return kdb.DBox(self.left, on_grid(y - RAIL), self.right, on_grid(y))
+
+    def vss_rail(self):
+        y = self.p_y + self.width_p + BAND + RAIL_SPACE
+        return kdb.DBox(self.left, on_grid(y), self.right, on_grid(y + RAIL))
+
+
+def tier_height(width_n, width_p, chains):
+    tier = Tier([], width_n, width_p, chains)
+    return tier.top - tier.bottom
+
+
+def lifted(row, dx, dy):
+    moved = mos.shifted(row, dx)
+    moved.diff = moved.diff.moved(0, dy)
+    return moved
+
+
+# plan
+
+def place_tier(tier, left):
+    """Tap column, leg, tap column, ... from x = left."""
+    from . import switch
+
+    x = left
+    tier.left = left
+    tier.taps = []
+    for leg in tier.legs:
+        tier.taps.append(x)
+        x = on_grid(x + TAP + TAP_SPACE)
+        leg.rows = switch.plan(leg.leg, x)
+        x = on_grid(leg.rows.right + TAP_SPACE)
+    tier.taps.append(x)
+    tier.right = on_grid(x + TAP)
+
+
+def plan_blocks(bank, x0, y0):
+    """Tiers of every block, bottom-aligned at y0, blocks left to right from x0."""
+    blocks = []
+    x = x0
+    for block in bank.blocks:
+        tiers = []
+        for members in block:
+            sizes = {(leg.leg.width_n, leg.leg.width_p) for leg in members}
+            if len(sizes) != 1:
+                raise ValueError(f"tier {[leg.name for leg in members]}: legs of one tier share one finger")
+            (width_n, width_p), = sizes
+            tiers.append(Tier(members, width_n, width_p, any(leg.leg.stack > 1 for leg in members)))
+        y = y0
+        for tier in tiers:
+            tier.n_y = on_grid(y + tier.below)
+            place_tier(tier, x)
+            y = tier.top
+        x = on_grid(max(tier.right for tier in tiers) + BLOCK_GAP)
+        blocks.append(tiers)
+    return blocks
+
+
+# strips
+
+def tap_column(drawing, cell, left, bottom, top, kind):
+    """Contacted tap as tall as a strip, with met1 over its contacts."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    right = on_grid(left + TAP)
+    drawing.box(cell, "tap", left, bottom, right, top)
+    grow = R["psd.5b"]
+    drawing.box(cell, implant, left - grow, bottom - grow, right + grow, top + grow)
+    mos._contact_column(drawing, cell, on_grid((left + right) / 2), bottom, top)
+    return on_grid((left + right) / 2)
+
+
+def bus_sets(bottom, top):
+    """Centres and width of the met2 buses over a strip, in sets of iout, vcm, leg and m."""
+    low, high = mos.column_extent(bottom, top)
+    sets = max(1, int((high - low) // SET_PITCH))
+    pitch = (high - low) / sets
+    width = min(BUS_MAX, (pitch - len(BUS_NETS) * R["m2.2"]) / len(BUS_NETS))
+    width = on_grid(width - 0.0025) if width > BUS_MIN else width
+    if width < BUS_MIN - 1e-9:
+        raise ValueError(f"a {top - bottom:g} um strip holds no four buses of {BUS_MIN:g} um")
+    centres = {net: [] for net in BUS_NETS}
+    for index in range(sets):
+        start = low + index * pitch + R["m2.2"] / 2 + width / 2
+        for slot, net in enumerate(BUS_NETS):
+            centres[net].append(on_grid(start + slot * (width + R["m2.2"])))
+    return centres, width
+
+
+def comb(drawing, cell, row, gates, above, reach=(0.0, 0.0)):
+    """Poly bar along the whole island and `reach` beyond it, tied to the gates given; returns its met1 bar."""
+    left = on_grid(min(gate.left for gate in row.gates) - reach[0])
+    right = on_grid(max(gate.right for gate in row.gates) + reach[1])
+    if above:
+        low = row.diff.top + mos.BAR_GAP
+        for gate in gates:
+            drawing.box(cell, "poly", gate.left, row.diff.top, gate.right, low)
+    else:
+        low = row.diff.bottom - mos.BAR_GAP - mos.BAR
+        for gate in gates:
+            drawing.box(cell, "poly", gate.left, low + mos.BAR, gate.right, row.diff.bottom)
+    drawing.box(cell, "poly", left, low, right, low + mos.BAR)
+    bar, _ = mos.poly_contacts(drawing, cell, left, right, low)
+    return bar
+
+
+def gate_bus(drawing, cell, bar, left, right):
+    """Met2 along the whole leg over a steering comb, so a track anywhere above the leg lands on it."""
+    y = on_grid(bar.center().y)
+    box = drawing.box(cell, "met2", left, y - GATE_BUS / 2, right, y + GATE_BUS / 2)
+    for x in mos.contact_row(bar.left, bar.right, R["via.1a"], 1.0, border=0.1):
+        drawing.box(cell, "via", x - HALF_VIA1, y - HALF_VIA1, x + HALF_VIA1, y + HALF_VIA1)
+    return box
+
+
+def draw_leg(drawing, cell, tier, leg, nets):
+    """Both strips of a leg; returns the comb bars by net and the leg's bus centres."""
+    bars = {}
+    buses = {}
+    for kind, y in (("n", tier.n_y), ("p", tier.p_y)):
+        rows = {island: lifted(row, 0, y) for (k, island), row in leg.rows.rows.items() if k == kind}
+        for row in rows.values():
+            mos.draw_row(drawing, cell, row)
+        implant = "nsdm" if kind == "n" else "psdm"
+        first, last = min(r.diff.left for r in rows.values()), max(r.diff.right for r in rows.values())
+        row = next(iter(rows.values()))
+        grow = R["nsd.5a"]
+        drawing.box(cell, implant, first - grow, row.diff.bottom - grow, last + grow, row.diff.top + grow)
+
+        # combs: steering gates on both sides, chains toward their rail
+        steer = rows["steer"]
+        iout_gates = [gate for gate in steer.gates if gate.role == "iout"]
+        vcm_gates = [gate for gate in steer.gates if gate.role == "vcm"]
+        upper, lower = (iout_gates, vcm_gates) if kind == "n" else (vcm_gates, iout_gates)
+        for side, gates in (("upper", upper), ("lower", lower)):
+            bar = comb(drawing, cell, steer, gates, above=(side == "upper"))
+            bars[(kind, side)] = gate_bus(drawing, cell, bar, leg.rows.left, leg.rows.right)
+        if "chain" in rows:
+            chain = rows["chain"]
+            bar = comb(drawing, cell, chain, chain.gates, above=(kind == "p"))
+            rail = tier.vss_rail() if kind == "p" else tier.vdd_rail()
+            low, high = (bar.top, rail.bottom) if kind == "p" else (rail.top, bar.bottom)
+            drawing.box(cell, "met1", bar.left, low - 0.05, bar.right, high + 0.05)
+
+        # buses over the strip
+        centres, width = bus_sets(row.diff.bottom, row.diff.top)
+        columns = [(net, x) for island in rows.values() for net, x in island.columns]
+        span = (leg.rows.left, leg.rows.right)
+        for net in ("leg", "m"):
+            if not any(column == net for column, _ in columns):
+                continue
+            for y in centres[net]:
+                drawing.box(cell, "met2", span[0], y - width / 2, span[1], y + width / 2)
+        for net, x in columns:
+            for y in centres[net]:
+                drawing.box(cell, "via", x - HALF_VIA1, y - HALF_VIA1, x + HALF_VIA1, y + HALF_VIA1)
+        buses[kind] = (centres, width)
+    return bars, buses
+
+
+def bus_stops(buses, net):
+    return [y for kind in ("n", "p") for y in buses[kind][0][net]]
+
+
+def draw_tier(drawing, cell, tier, top_of_block):
+    """Strips, tap columns, wells, markers and the tier-wide iout and vcm buses; returns the verticals."""
+    verticals = []
+    for leg in tier.legs:
+        bars, buses = draw_leg(drawing, cell, tier, leg, leg.nets)
+        leg.bars, leg.buses = bars, buses
+
+    # tap columns, and iout and vcm along the tier
+    for kind, y, width in (("n", tier.n_y, tier.width_n), ("p", tier.p_y, tier.width_p)):
+        centres, bus = bus_sets(y, y + width)
+        taps = [tap_column(drawing, cell, left, y, y + width, "p" if kind == "n" else "n") for left in tier.taps]
+        for net in ("iout", "vcm"):
+            for bus_y in centres[net]:
+                drawing.box(cell, "met2", tier.left, bus_y - bus / 2, tier.right, bus_y + bus / 2)
+        for x in taps:
+            for bus_y in centres["vcm"]:
+                drawing.box(cell, "via", x - HALF_VIA1, bus_y - HALF_VIA1, x + HALF_VIA1, bus_y + HALF_VIA1)
+
+    # n-well island of the pmos strip, one lvt marker over the tier
+    well_bottom = on_grid(tier.n_y + tier.width_n + WELL_GAP / 2)
+    well_top = on_grid(tier.p_y + tier.width_p + BAND + 0.07)
+    drawing.box(cell, "nwell", tier.left - 0.3, well_bottom, tier.right + 0.3, well_top)
+    grow = R["lvtn.4b"]
+    drawing.box(cell, "lvtn", tier.left - grow, tier.n_y - BAND - grow, tier.right + grow,
+                tier.p_y + tier.width_p + BAND + grow)
+    if tier.chains:
+        for rail in (tier.vdd_rail(), tier.vss_rail()):
+            drawing.box(cell, "met1", rail.left, rail.bottom, rail.right, rail.top)
+
+    # tracks each leg needs
+    for leg in tier.legs:
+        for net, side in (("sel", "upper"), ("selb", "lower")):
+            buses = [leg.bars[(kind, side)] for kind in ("n", "p")]
+            stops = [on_grid(bus.center().y) for bus in buses]
+            verticals.append(Vertical(leg.nets[net], leg.rows.left + 0.2, leg.rows.right - 0.2, None, max(stops),
+                                      stops=stops, down=True))
+        # the trimmed legs' own current climbs on one track for every few um of leg
+        width = leg.rows.right - leg.rows.left
+        count = 1 if tier.chains else max(1, int(width // UP_SPACING))
+        nets = ("leg",) if tier.chains else ("leg", "iout", "vcm")
+        for net in nets:
+            stops = bus_stops(leg.buses, net)
+            for index in range(count):
+                low = leg.rows.left + width * index / count
+                high = leg.rows.left + width * (index + 1) / count
+                if net != "leg":
+                    low, high = max(tier.left, low - UP_REACH), min(tier.right, high + UP_REACH)
+                verticals.append(Vertical(leg.nets[net], on_grid(low + 0.2), on_grid(high - 0.2),
+                                          min(stops), None, stops=stops, bus=True))
+
+    # the untrimmed legs' tiers share one iout and one vcm track each
+    if tier.chains:
+        for net in ("iout", "vcm"):
+            stops = bus_stops(tier.legs[0].buses, net)
+            verticals.append(Vertical(net, tier.left + 0.2, tier.right - 0.2, min(stops), None, stops=stops, bus=True))
+    return verticals
+
+
+# via stacks
+
+def stack(drawing, cell, x, y, top="met3", bottom="met1"):
+    """Vias from met1 (or met2) up to met3 (or met4) at one point, with their pads."""
+    layers = ["met1", "met2", "met3", "met4"]
+    low, high = layers.index(bottom), layers.index(top)
+    half = {"via": R["via.1a"] / 2, "via2": R["via2.1a"] / 2, "via3": R["via3.1"] / 2}
+    for level in range(low, high):
+        via = ("via", "via2", "via3")[level]
+        size = half[via]
+        drawing.box(cell, via, x - size, y - size, x + size, y + size)
+    if low == 0:
+        pad = R["via.1a"] / 2 + R["via.5a"]
+        drawing.box(cell, "met1", x - pad, y - pad, x + pad, y + pad)
+    if low <= 1 < high:
+        across, along = PAD2[0] / 2, PAD2[1] / 2
+        drawing.box(cell, "met2", x - across, y - along, x + across, y + along)
+    if high == 3:
+        pad = R["via3.1"] / 2 + R["m4.3"]
+        drawing.box(cell, "met4", x - pad, y - pad, x + pad, y + pad)
+
+
+def vline(drawing, cell, x, low, high):
+    half = TRACKS.width / 2
+    drawing.box(cell, "met3", x - half, low, x + half, high)
+
+
+# drivers
+
+def driver_cells(legs):
+    """Two inverters a leg, code to selb and selb to sel, in the order given."""
+    cells = []
+    for leg in legs:
+        nets = leg.nets
+        cells.append(logic.Cell(f"{leg.name}a", "inv", [nets["code"]], nets["selb"]))
+        cells.append(logic.Cell(f"{leg.name}b", "inv", [nets["selb"]], nets["sel"]))
+    return cells
+
+
+def place_drivers(cells, centre):
+    """Each inverter on its own slot, its output column on a met3 track, the group centred at x = centre."""
+    slots = []
+    for cell in cells:
+        logic.plan([cell], [], 0.0, DRIVERS)
+        output = next(x for net, x in cell.n.columns if net == "y")
+        slots.append(output)
+    step = 3 * TRACKS.pitch
+    width = step * (len(cells) - 1)
+    first = TRACKS[TRACKS.reaching(centre - width / 2)]
+    for index, cell in enumerate(cells):
+        target = first + index * step
+        logic.plan([cell], [], on_grid(target - slots[index]), DRIVERS)
+    return cells
+
+
+# the whole bank
+
+@dataclass
+class Frame:
+    """Deep n-well and its rings around the interior box of the tiers."""
+    interior: kdb.DBox
+
+    @property
+    def ptap_inner(self):
+        return self.interior.enlarged(PTAP_CLEAR, PTAP_CLEAR)
+
+    @property
+    def well_inner(self):
+        return self.ptap_inner.enlarged(RING + PTAP_TO_WELL, RING + PTAP_TO_WELL)
+
+    @property
+    def dnwell(self):
+        inside = NWELL_BAND - NWELL_OUT
+        return self.well_inner.enlarged(inside, inside)
+
+    @property
+    def well_outer(self):
+        return self.dnwell.enlarged(NWELL_OUT, NWELL_OUT)
+
+
+def draw_frame(drawing, cell, frame):
+    """Deep n-well, its n-well ring with an ntap ring, and the vcm ptap ring inside."""
+    deep = frame.dnwell
+    drawing.box(cell, "dnwell", deep.left, deep.bottom, deep.right, deep.top)
+    outer, inner = frame.well_outer, frame.well_inner
+    for box in (kdb.DBox(outer.left, outer.bottom, outer.right, inner.bottom),
+                kdb.DBox(outer.left, inner.top, outer.right, outer.top),
+                kdb.DBox(outer.left, inner.bottom, inner.left, inner.top),
+                kdb.DBox(inner.right, inner.bottom, outer.right, inner.top)):
+        drawing.box(cell, "nwell", box.left, box.bottom, box.right, box.top)
+    middle = (NWELL_BAND - RING) / 2
+    ntap = tap_ring(drawing, cell, inner.enlarged(middle, middle), "ntap", RING, well=False)
+    ptap = tap_ring(drawing, cell, frame.ptap_inner, "ptap", RING)
+
+    # both rings are vcm: bridge them in met1 on the left and right sides
+    y = on_grid(frame.interior.center().y)
+    for near, far in ((ptap.met1_sides[2], ntap.met1_sides[2]), (ptap.met1_sides[3], ntap.met1_sides[3])):
+        left, right = min(near.left, far.left), max(near.right, far.right)
+        drawing.box(cell, "met1", left, y - 1.0, right, y + 1.0)
+    return ptap, ntap
+
+
+def allocate_pins(verticals, order, grid, low, high, taken):
+    """Leg tracks first, each right of the one before, so the pins along the upper edge keep the array's order."""
+    rank = {name: index for index, name in enumerate(order)}
+    legs = sorted((wire for wire in verticals if wire.net in rank), key=lambda wire: (rank[wire.net], wire.x_low))
+    last = None
+    for wire in legs:
+        if last is not None:
+            wire.x_low = max(wire.x_low, on_grid(last + grid.pitch - 0.01))
+        taken = allocate([wire], grid, low, high, taken, leftmost=True)
+        last = wire.x
+    return taken
+
+
+def draw(drawing, cell, bank):
+    blocks = plan_blocks(bank, 0.0, 0.0)
+    tiers = [tier for block in blocks for tier in block]
+    interior = kdb.DBox(min(t.left for t in tiers) - 0.3, min(t.bottom for t in tiers),
+                        max(t.right for t in tiers) + 0.3, max(t.top for t in tiers))
+    frame = Frame(interior)
+    ptap, _ = draw_frame(drawing, cell, frame)
+
+    verticals = []
+    for tier in tiers:
+        verticals += draw_tier(drawing, cell, tier, interior.top)
+
+    # vcm buses of the leftmost tiers land on the ptap ring
+    ring_x = on_grid(ptap.met1_sides[2].center().x)
+    for tier in blocks[0]:
+        for kind, y, width in (("n", tier.n_y, tier.width_n), ("p", tier.p_y, tier.width_p)):
+            centres, bus = bus_sets(y, y + width)
+            for bus_y in centres["vcm"]:
+                drawing.box(cell, "met2", ring_x - 0.2, bus_y - bus / 2, tier.left, bus_y + bus / 2)
+                stack(drawing, cell, ring_x, bus_y, top="met2")
+
+    # supply verticals for the chain rails, one pair at the left end of each block with chains
+    supplies = []
+    for block in blocks:
+        chained = [tier for tier in block if tier.chains]
+        if not chained:
+            continue
+        left = max(tier.left for tier in chained)
+        for net, rails in (("vdd", [t.vdd_rail() for t in chained]), ("vss", [t.vss_rail() for t in chained])):
+            stops = [on_grid(rail.center().y) for rail in rails]
+            supplies.append(Vertical(net, left + 0.2, left + TAP + 2.0, None, max(stops) + 0.3, stops=stops,
+                                     down=True))
+
+    # tracks: the supplies first, then the tightest windows
+    grid = TRACKS
+    low, high = frame.well_outer.bottom - 40.0, frame.well_outer.top + 40.0
+    taken = allocate(supplies, grid, low, high)
+    taken = allocate_pins(verticals, bank.order, grid, low, high, taken)
+    allocate([wire for wire in verticals if wire.x is None], grid, low, high, taken)
+
+    bottom = draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid)
+    draw_top(drawing, cell, bank, verticals, frame, bottom)
+
+
+def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
+    """Driver groups under each block, the channel to the tracks, and the vss and vdd rails; returns the bottom."""
+    half = logic.BRANCH / 2
+    down = {wire.net: wire for wire in verticals if wire.down}
+    groups = []
+    for block in blocks:
+        legs = sorted((leg for tier in block for leg in tier.legs), key=lambda leg: down[leg.nets["sel"]].x)
+        cells = driver_cells(legs)
+        xs = [down[leg.nets[net]].x for leg in legs for net in ("sel", "selb")]
+        groups.append(place_drivers(cells, (min(xs) + max(xs)) / 2))
+
+    # channel pins
+    upper = []
+    outputs = {}
+    for cells in groups:
+        _, found = logic.pins(cells)
+        outputs.update(found)
+    for wire in verticals:
+        if wire.down:
+            upper.append((wire.net, wire.x, "top"))
+            upper.append((wire.net, outputs[wire.net], "bottom"))
+
+    # heights from the deep n-well down
+    channel_top = on_grid(frame.well_outer.bottom - 0.6)
+    channel_bottom = on_grid(channel_top - logic.channel_height(upper))
+    rail = on_grid(channel_bottom - 0.3)
+    n_y = on_grid(rail - 0.75 - DRIVERS["n"][1])
+    middle_top = on_grid(n_y - mos.BAR_GAP - mos.BAR)
+    middles = []
+    for cells in groups:
+        middle, _ = logic.pins(cells)
+        middles.append(middle)
+    middle_height = max(max(logic.channel_height(middle), 1.2) for middle in middles)
+    middle_bottom = on_grid(middle_top - middle_height)
+    p_y = on_grid(middle_bottom - mos.BAR_GAP - mos.BAR - DRIVERS["p"][1])
+
+    # the drivers' n-wells keep nwell.7 from the deep n-well
+    well_top = middle_bottom + 0.3 + RING + 0.18
+    shift = min(0.0, on_grid(frame.dnwell.bottom - R["nwell.7"] - 0.05 - well_top))
+    rail, n_y, middle_top, middle_bottom, p_y = (on_grid(value + shift) for value in
+                                                 (rail, n_y, middle_top, middle_bottom, p_y))
+
+    rings = []
+    for cells, middle in zip(groups, middles):
+        logic.draw(drawing, cell, cells, p_y, n_y, middle_bottom, middle_top)
+        logic.implants(drawing, cell, cells)
+        p_left = min(c.p.diff.left for c in cells)
+        p_right = max(c.p.diff.right for c in cells)
+        ring = tap_ring(drawing, cell, kdb.DBox(p_left - 0.4, p_y - 0.4, p_right + 0.4, middle_bottom + 0.3),
+                        "ntap", RING, metal_sides=(0,))
+        rings.append(ring)
+        draw_routing(drawing, cell, route(logic.channel(middle, middle_bottom, middle_top)))
+        logic.supplies(drawing, cell, cells, ring.outer.bottom + 0.1, rail)
+        for c in cells:
+            x = outputs[c.out]
+            drawing.box(cell, "met1", x - half, c.n.diff.center().y, x + half, channel_bottom)
+    draw_routing(drawing, cell, route(logic.channel(upper, channel_bottom, channel_top)))
+
+    # down tracks end in the channel's top edge
+    stop_y = on_grid(channel_top + 0.35)
+    for wire in verticals:
+        if wire.down:
+            stack(drawing, cell, wire.x, stop_y)
+            drawing.box(cell, "met1", wire.x - half, channel_top, wire.x + half, stop_y)
+            vline(drawing, cell, wire.x, stop_y - 0.2, wire.y_high + 0.2)
+            for y in wire.stops:
+                stack(drawing, cell, wire.x, y, bottom="met2")
+
+    # supply rails: vdd on the rings' lower sides, vss on met2 over the nmos rows
+    vdd_y = rings[0].met1_sides[0]
+    xs = [wire.x for wire in supplies]
+    left = min([r.outer.left for r in rings] + xs) - 0.3
+    right = max([r.outer.right for r in rings] + xs) + 0.3
+    drawing.box(cell, "met1", left, vdd_y.bottom, right, vdd_y.top)
+    track = TRACKS.width / 2
+    drawing.box(cell, "met2", left, rail - track, right, rail + track)
+    strip = kdb.DBox(left + 0.4, rail - RING / 2, right - 0.4, rail + RING / 2)
+    drawing.box(cell, "tap", strip.left, strip.bottom, strip.right, strip.top)
+    drawing.box(cell, "li", strip.left, strip.bottom, strip.right, strip.top)
+    grow = R["psd.5b"]
+    drawing.box(cell, "psdm", strip.left - grow, strip.bottom - grow, strip.right + grow, strip.top + grow)
+    for x in mos.contact_row(strip.left, strip.right, mos.LICON, R["licon.2"] + 0.01, border=0.12):
+        drawing.box(cell, "licon", x - mos.LICON / 2, rail - mos.LICON / 2, x + mos.LICON / 2, rail + mos.LICON / 2)
+    for wire in supplies:
+        y = on_grid(vdd_y.center().y) if wire.net == "vdd" else rail
+        bottom = "met1" if wire.net == "vdd" else "met2"
+        stack(drawing, cell, wire.x, y, bottom=bottom)
+        vline(drawing, cell, wire.x, y - 0.2, wire.y_high)
+        for stop in wire.stops:
+            stack(drawing, cell, wire.x, stop)
+
+    # code inputs from the lower edge to each first inverter's pmos head
+    bottom = on_grid(min(r.outer.bottom for r in rings) - 0.6)
+    codes = []
+    for cells in groups:
+        for c in cells[::2]:
+            gate = c.p.gates[0]
+            x = logic.head_x(gate, logic.outward(c, 0))
+            y = on_grid(c.p.diff.top + mos.BAR_GAP + mos.BAR / 2)
+            stack(drawing, cell, x, y)
+            codes.append((c.inputs[0], x, y))
+    return {"bottom": bottom, "codes": codes, "rail": rail, "vdd": vdd_y, "left": left, "right": right}
+
+
+def draw_top(drawing, cell, bank, verticals, frame, below):
+    """iout and vcm trunks on met4, the up tracks, the outer vss ring and every pin."""
+    base = on_grid(frame.interior.top - 2 * TRUNK - R["m4.2"])
+    trunks = {"iout": (base, on_grid(base + TRUNK)), "vcm": (on_grid(base + TRUNK + R["m4.2"]),
+                                                           on_grid(base + 2 * TRUNK + R["m4.2"]))}
+    left = min(frame.well_outer.left, below["left"])
+    right = max(frame.well_outer.right, below["right"])
+
+    # outer vss ring around everything drawn so far
+    inside = kdb.DBox(left - 0.5, below["bottom"], right + 0.5, max(frame.well_outer.top, trunks["vcm"][1]) + 0.5)
+    ring = tap_ring(drawing, cell, inside, "ptap", RING)
+    top_edge = on_grid(ring.outer.top + 0.8)
+    for net, (y0, y1) in trunks.items():
+        drawing.box(cell, "met4", left, y0, right, y1)
+        middle = on_grid((left + right) / 2)
+        drawing.pin(cell, "met4", net, kdb.DBox(middle - 1.0, y0, middle + 1.0, y1))
+
+    for wire in verticals:
+        if wire.down:
+            continue
+        if wire.net in trunks:
+            y = on_grid(sum(trunks[wire.net]) / 2)
+            stack(drawing, cell, wire.x, y, top="met4", bottom="met3")
+            end = max(y, max(wire.stops)) + 0.2
+        else:
+            end = top_edge
+        vline(drawing, cell, wire.x, wire.y_low - 0.2, end)
+        for stop in wire.stops:
+            stack(drawing, cell, wire.x, stop, bottom="met2")
+        if wire.net not in trunks:
+            half = TRACKS.width / 2
+            drawing.pin(cell, "met3", wire.net, kdb.DBox(wire.x - half, end - PIN, wire.x + half, end))
+
+    # vss on the ring's vss rail, vdd on the drivers' bar, codes on the lower edge
+    rail_y = below["rail"]
+    side = ring.met1_sides[2]
+    x = on_grid(side.center().x)
+    track = TRACKS.width / 2
+    drawing.box(cell, "met2", x - 0.2, rail_y - track, below["left"], rail_y + track)
+    stack(drawing, cell, x, rail_y, top="met2")
+    bottom = ring.met1_sides[0]
+    drawing.pin(cell, "met1", "vss", kdb.DBox(bottom.left + 1.0, bottom.bottom, bottom.left + 3.0, bottom.top))
+    vdd = below["vdd"]
+    drawing.pin(cell, "met1", "vdd", kdb.DBox(below["left"] + 0.1, vdd.bottom, below["left"] + 1.5, vdd.top))
+    half = TRACKS.width / 2
+    for net, x, y in below["codes"]:
+        vline(drawing, cell, x, ring.outer.bottom, y + 0.2)
+        drawing.pin(cell, "met3", net, kdb.DBox(x - half, ring.outer.bottom, x + half, ring.outer.bottom + PIN))

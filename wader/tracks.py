@@ -1,0 +1,53 @@
+"""Vertical wires on one metal's track grid: each takes a free track inside its window."""
+
+from dataclasses import dataclass, field
+
+CLEARANCE = 1.0          # end to end on one track
+
+
+class TrackError(ValueError):
+    pass
+
+
+@dataclass
+class Vertical:
+    net: str
+    x_low: float             # window for the wire's centre
+    x_high: float
+    y_low: float             # None: set by the caller before drawing
+    y_high: float
+    stops: list = field(default_factory=list)      # heights that take a via
+    down: bool = False       # runs down to the drivers
+    bus: bool = False        # stops are on met2 buses, not on met1 bars
+    x: float = None
+    track: int = None
+
+
+def allocate(verticals, tracks, low, high, taken=None, leftmost=False):
+    """Give every vertical a track in its window, tightest window first, nearest its middle or leftmost.
+
+    low and high stand in for open ends. taken holds (track, y_low, y_high) already used.
+    Returns the list of what is taken, so later calls can share the grid.
+    """
+    taken = list(taken or [])
+    order = sorted(verticals, key=lambda wire: (wire.x_high - wire.x_low, wire.x_low))
+    for wire in order:
+        bottom = low if wire.y_low is None else wire.y_low
+        top = high if wire.y_high is None else wire.y_high
+        first = tracks.reaching(wire.x_low)
+        last = int((wire.x_high - tracks.origin) // tracks.pitch + 1e-9)
+        if last < first:
+            raise TrackError(f"{wire.net}: no track fits between x = {wire.x_low:g} and {wire.x_high:g} um")
+        middle = (wire.x_low + wire.x_high) / 2
+        candidates = range(first, last + 1)
+        if not leftmost:
+            candidates = sorted(candidates, key=lambda index: abs(tracks[index] - middle))
+        for index in candidates:
+            if all(track != index or top + CLEARANCE <= y0 or bottom - CLEARANCE >= y1
+                   for track, y0, y1 in taken):
+                wire.track, wire.x = index, tracks[index]
+                taken.append((index, bottom, top))
+                break
+        else:
+            raise TrackError(f"{wire.net}: every track between x = {wire.x_low:g} and {wire.x_high:g} um is taken")
+    return taken
