@@ -12,8 +12,9 @@ $(STAMP): pyproject.toml
 
 RESARRAY := $(PYTHON) -m wader prim resarray --dev res_high_po
 
-LEGS := b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 term
-SWITCHES := $(foreach leg,$(LEGS),build/sw_$(leg)/sw_$(leg).gds)
+# the switch bank of both ladders, and two legs alone so the primitive is signed off by itself
+SINGLE_LEGS := b0 term
+SWITCHES := build/sw_bank/sw_bank.gds $(foreach leg,$(SINGLE_LEGS),build/sw_$(leg)/sw_$(leg).gds)
 
 MIRROR := $(PYTHON) -m wader prim mirror
 MIRRORS := build/m14/m14.gds build/trim_mirror/trim_mirror.gds \
@@ -46,12 +47,15 @@ build/trim_unit_5p6/trim_unit_5p6.gds: $(STAMP) $(SOURCES)
 build/trim/trim_dac/trim_dac.gds: $(STAMP) $(SOURCES)
 	$(PYTHON) -m wader prim trimdac -o build/trim
 
-# one switch pair for every leg of a ladder, sized by wader/legs.py
+# switch legs sized by wader/legs.py
+build/sw_bank/sw_bank.gds: $(STAMP) $(SOURCES)
+	$(PYTHON) -m wader prim switchbank -o build/sw_bank
+
 define SWITCH_RULE
 build/sw_$(1)/sw_$(1).gds: $$(STAMP) $$(SOURCES)
 	$$(PYTHON) -m wader prim switch --leg $(1) -o build/sw_$(1)
 endef
-$(foreach leg,$(LEGS),$(eval $(call SWITCH_RULE,$(leg))))
+$(foreach leg,$(SINGLE_LEGS),$(eval $(call SWITCH_RULE,$(leg))))
 
 build/ra/ra.gds: $(STAMP) $(SOURCES)
 	$(RESARRAY) --units 36 --centroid --guard ptap -o build/ra
@@ -68,7 +72,7 @@ build/ra_wide/ra_wide.gds: $(STAMP) $(SOURCES)
 
 rules: cells
 	for cell in ra ra_rows ra_narrow ra_wide ra_ladder m14 trim_mirror trim_unit_8 trim_unit_5p6 \
-		trim/trim_dac trim/trim_bias trim/trim_test; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
+		trim/trim_dac trim/trim_bias trim/trim_test sw_bank sw_b0 sw_term; do $(PYTHON) -m wader check --rules build/$$cell || exit 1; done
 
 signoff: cells
 	signoff run signoff/r2r.toml

@@ -1,15 +1,17 @@
-"""The switch pair generator: its netlist, its placement and its command line."""
+"""Switch legs and the switch bank: the netlist's topology, the placement and the command line."""
 
 import json
 import re
 import shlex
+from collections import defaultdict
 
 import pytest
 
-from wader import cli, switch
+from wader import cli, switch, switchbank
+from wader.legs import LEGS
 
-MODELS = {"p": "sky130_fd_pr__pfet_01v8_lvt", "n": "sky130_fd_pr__nfet_01v8_lvt"}
-OUTER = {"iout": "iout", "vcm": "vcm"}
+MODELS = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
+DRIVERS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 
 
 def devices(text):
@@ -22,96 +24,160 @@ def devices(text):
     return found
 
 
-def paths(edges, start, end):
-    """Every simple path from start to end as a list of device names."""
+def chains(edges, start, end):
+    """Paths from start to end through nodes that touch exactly two of the edges (a series chain)."""
+    touching = defaultdict(list)
+    for name, a, b in edges:
+        touching[a].append((name, b))
+        touching[b].append((name, a))
     found = []
-
-    def walk(node, seen, route):
-        if node == end:
+    for name, first in touching[start]:
+        route, node, came = [name], first, name
+        while node != end:
+            onward = [(n, other) for n, other in touching[node] if n != came]
+            if len(touching[node]) != 2 or len(onward) != 1:
+                break
+            came, node = onward[0]
+            route.append(came)
+        else:
             found.append(route)
-            return
-        for name, a, b in edges:
-            if name in route:
-                continue
-            for here, there in ((a, b), (b, a)):
-                if here == node and there not in seen:
-                    walk(there, seen | {there}, route + [name])
-    walk(start, {start}, [])
     return found
 
 
-@pytest.mark.parametrize("fingers, stack", [(1, 1), (2, 1), (3, 2), (1, 16), (8, 1), (2, 4)])
-def test_every_side_has_fingers_by_stack(fingers, stack, tmp_path):
-    leg = switch.Leg(fingers, stack, 4.0, 2.0)
-    switch.generate("sw", tmp_path / "sw", leg)
-    text = (tmp_path / "sw" / "sw.spice").read_text()
+def leg_topology(found, nets, kind):
+    """Chains from the leg to its steering node and the steering fingers of one device kind."""
+    model = MODELS[kind]
+    mine = [d for d in found if d[5] == model and d[0].startswith(f"XM{nets['tag']}{kind}")]
+    on_gate = "vdd" if kind == "n" else "vss"
+    chain = [(d[0], d[1], d[3]) for d in mine if d[2] == on_gate]
+    steer = [d for d in mine if d[2] != on_gate]
+    return chain, steer
+
+
+@pytest.fixture(scope="module")
+def bank(tmp_path_factory):
+    out = tmp_path_factory.mktemp("bank") / "sw_bank"
+    plan = switchbank.generate_bank("sw_bank", out, LEGS)
+    return plan, (out / "sw_bank.spice").read_text(), json.loads((out / "sw_bank.json").read_text())
+
+
+# topology of every leg in the bank
+
+@pytest.mark.parametrize("pin", switchbank.leg_order())
+def test_every_leg_has_p_chains_and_p_steering_fingers_a_side(bank, pin):
+    plan, text, _ = bank
     found = devices(text)
-    for kind, model in MODELS.items():
-        for side in ("iout", "vcm"):
-            gate = switch.GATES[(kind, side)]
-            edges = [(name, drain, source) for name, drain, g, source, _, m, _ in found
-                     if m == model and g == gate]
-            assert len(edges) == fingers * stack
-            routes = paths(edges, "leg", OUTER[side])
+    leg = next(item for item in plan.legs if item.name == pin)
+    size = LEGS[leg.table]
+    fingers, stack = size["fingers"], size["stack"]
+    sel, selb = f"sel_{pin}", f"selb_{pin}"
+    for kind in ("n", "p"):
+        node = pin if stack == 1 else f"{pin}_m{kind}"
+        chain, steer = leg_topology(found, {"leg": pin, "tag": pin}, kind)
+        if stack > 1:
+            routes = chains(chain, pin, node)
             assert len(routes) == fingers
-            assert all(len(route) == stack for route in routes)
-            assert len({name for route in routes for name in route}) == fingers * stack
+            assert all(len(route) == stack - 1 for route in routes)
+            assert len(chain) == fingers * (stack - 1)
+        else:
+            assert chain == []
+        to_iout = {"n": sel, "p": selb}[kind]
+        to_vcm = {"n": selb, "p": sel}[kind]
+        iout = [d for d in steer if {d[1], d[3]} == {node, "iout"}]
+        vcm = [d for d in steer if {d[1], d[3]} == {node, "vcm"}]
+        assert len(iout) == fingers and {d[2] for d in iout} == {to_iout}
+        assert len(vcm) == fingers and {d[2] for d in vcm} == {to_vcm}
+        assert len(steer) == 2 * fingers
 
 
-def test_dummies_are_shorted_and_drivers_standard_vt(tmp_path):
-    switch.generate("sw", tmp_path / "sw", switch.Leg(2, 2, 4.0, 2.0))
-    found = devices((tmp_path / "sw" / "sw.spice").read_text())
-    dummies = [device for device in found if re.match(r"XM[pn]d\d", device[0])]
-    assert len(dummies) == 4
-    assert all(drain == gate == source for _, drain, gate, source, *_ in dummies)
-    drivers = [device for device in found if device[0].startswith("XD")]
-    assert sorted(device[5] for device in drivers) == [
-        "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8",
-        "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8"]
-    pmos_bodies = {body for _, _, _, _, body, model, _ in found if model == MODELS["p"]}
-    assert pmos_bodies == {"vcm"}
+def test_bank_ports_and_device_count(bank):
+    plan, text, _ = bank
+    found = devices(text)
+    header = next(line for line in text.splitlines() if line.startswith(".subckt"))
+    ports = header.split()[2:]
+    assert ports[:26] == [f"la{bit}" for bit in range(12)] + ["lat"] + [f"lb{bit}" for bit in range(12)] + ["lbt"]
+    assert ports[26:28] == ["iout", "vcm"] and ports[-2:] == ["vdd", "vss"]
+    assert len(ports) == 26 + 2 + 26 + 2
+    expected = 2 * sum(2 * size["fingers"] * (size["stack"] + 1) + 4 for size in LEGS.values())
+    assert len(found) == expected
+    assert len(found) <= 1000
 
 
-def test_no_multiplier_on_any_instance(tmp_path):
-    switch.generate("sw", tmp_path / "sw", switch.Leg(3, 2, 4.0, 2.0))
-    text = (tmp_path / "sw" / "sw.spice").read_text()
+def test_every_switch_body_is_vcm_and_drivers_are_standard_vt(bank):
+    _, text, _ = bank
+    for name, drain, gate, source, body, model, params in devices(text):
+        if model in MODELS.values():
+            assert body == "vcm", name
+            assert "l=0.35" in params
+        else:
+            assert model in DRIVERS
+            assert body == ("vdd" if "pfet" in model else "vss")
+
+
+def test_no_multiplier_on_any_instance(bank):
+    _, text, _ = bank
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
 
-def test_placement_and_netlist_list_the_same_devices(tmp_path):
-    switch.generate("sw", tmp_path / "sw", switch.Leg(3, 2, 4.0, 2.0))
-    units = json.loads((tmp_path / "sw" / "sw.json").read_text())["units"]
-    names = {device[0] for device in devices((tmp_path / "sw" / "sw.spice").read_text())}
-    assert {f"XM{unit['name']}" for unit in units} == {name for name in names if name.startswith("XM")}
+def test_placement_lists_every_leg_in_array_order(bank):
+    plan, _, placement = bank
+    assert [leg["name"] for leg in placement["legs"]] != []
+    assert sorted(leg["name"] for leg in placement["legs"]) == sorted(switchbank.leg_order())
+    assert plan.order == switchbank.leg_order()
+    centre = [leg["name"] for leg in placement["legs"] if leg["block"] == 1]
+    assert centre == ["la8", "la9", "la10", "la11", "lb11", "lb10", "lb9", "lb8"]
 
 
-def test_sides_mirror_each_other(tmp_path):
-    rows = switch.plan(switch.Leg(3, 2, 4.0, 2.0))
-    for row in rows.values():
-        left = sorted(-round((gate.left + gate.right) / 2, 4) for gate in row.gates if gate.string < 3)
-        right = sorted(round((gate.left + gate.right) / 2, 4) for gate in row.gates if gate.string >= 3)
-        assert left == right
+def test_leg_pins_stand_in_array_order_along_the_upper_edge(bank, tmp_path):
+    import klayout.db as kdb
+
+    plan, _, _ = bank
+    out = tmp_path / "sw_bank"
+    switchbank.generate_bank("sw_bank", out, LEGS)
+    layout = kdb.Layout()
+    layout.read(str(out / "sw_bank.gds"))
+    top = layout.top_cell()
+    pins = sorted((shape.text_dpos.x, shape.text_string) for shape in top.shapes(layout.layer(70, 16)).each()
+                  if shape.is_text() and shape.text_string.startswith("l"))
+    seen = []
+    for _, name in pins:
+        if not seen or seen[-1] != name:
+            seen.append(name)
+    assert seen == switchbank.leg_order()
+
+
+def test_steering_pair_is_mirror_symmetric():
+    leg = switch.Leg(3, 2, 4.0, 2.0)
+    contacts, roles = switch.islands(leg)["steer"]
+    assert len(contacts) == 2 * leg.fingers + 1
+    for index in range(1, len(contacts), 2):
+        assert contacts[index] == "m"
+        assert {contacts[index - 1], contacts[index + 1]} == {"iout", "vcm"}
+        assert roles[index - 1] != roles[index]
+
+
+def test_single_leg_cell_has_the_table_leg(tmp_path):
+    leg = switchbank.from_table(LEGS)["b3"]
+    switchbank.generate_single("sw", tmp_path / "sw", leg)
+    found = devices((tmp_path / "sw" / "sw.spice").read_text())
+    switches = [d for d in found if d[5] in MODELS.values()]
+    assert len(switches) == 2 * switch.fingers(leg)
+    assert len(found) == len(switches) + 4
 
 
 # command line
 
-GOOD = "prim switch --fingers 2 --stack 2 --width 4"
-
 BAD = {
-    "--length-p": "--fingers 1 --stack 1 --width 4 --length-p 0.3",
-    "--fingers": "--fingers 0 --stack 1 --width 4",
-    "--stack": "--fingers 1 --stack 0 --width 4",
-    "--dev": "--dev pfet_01v8_hvt,nfet_01v8_lvt --fingers 1 --stack 1 --width 4",
-    "--kit": "--fingers 1 --stack 1 --width 4 --kit nokit",
-    "--width": "--fingers 1 --stack 1 --width 1.0",
-    "--leg": "--leg b12",
+    "--dev": "--dev pfet_01v8_hvt,nfet_01v8_lvt",
+    "--length-p": "--length-p 0.3",
+    "--kit": "--kit nokit",
 }
 
 
 @pytest.mark.parametrize("option", sorted(BAD))
-def test_bad_switch_input(option, tmp_path, capsys):
+def test_bad_bank_input(option, tmp_path, capsys):
     out = tmp_path / "bad"
-    code = cli.main(shlex.split(f"prim switch {BAD[option]} -o {out}"))
+    code = cli.main(shlex.split(f"prim switchbank {BAD[option]} -o {out}"))
     message = capsys.readouterr().err.strip()
     assert code == 2
     assert len(message.splitlines()) == 1
@@ -119,46 +185,42 @@ def test_bad_switch_input(option, tmp_path, capsys):
     assert not out.exists()
 
 
-def test_switch_call_writes_views(tmp_path):
-    out = tmp_path / "sw_test"
-    assert cli.main(shlex.split(f"{GOOD} -o {out}")) == 0
+@pytest.mark.parametrize("out", ["/proc/wader-test/bank", "taken/below"])
+def test_bank_output_that_cannot_be_written(out, tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "taken").write_text("not a folder\n")
+    assert cli.main(["prim", "switchbank", "-o", out]) == 2
+    message = capsys.readouterr().err.strip()
+    assert len(message.splitlines()) == 1 and "-o" in message
+    assert (tmp_path / "taken").read_text() == "not a folder\n"
+
+
+SWITCH_BAD = {
+    "--length-p": "--fingers 1 --stack 1 --width 4 --length-p 0.3",
+    "--length-n": "--fingers 1 --stack 1 --width 4 --length-n 0.15",
+    "--fingers": "--fingers 0 --stack 1 --width 4",
+    "--stack": "--fingers 1 --stack 0 --width 4",
+    "--dev": "--dev pfet_01v8_hvt,nfet_01v8_lvt --fingers 1 --stack 1 --width 4",
+    "--kit": "--fingers 1 --stack 1 --width 4 --kit nokit",
+    "--width": "--fingers 1 --stack 1 --width 0.3",
+    "--leg": "--leg b12",
+}
+
+
+@pytest.mark.parametrize("option", sorted(SWITCH_BAD))
+def test_bad_switch_input(option, tmp_path, capsys):
+    out = tmp_path / "bad"
+    code = cli.main(shlex.split(f"prim switch {SWITCH_BAD[option]} -o {out}"))
+    message = capsys.readouterr().err.strip()
+    assert code == 2
+    assert len(message.splitlines()) == 1
+    assert option in message
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("name", ["b0", "b11", "term"])
+def test_table_legs_build_alone(name, tmp_path):
+    out = tmp_path / name
+    assert cli.main(["prim", "switch", "--leg", name, "-o", str(out)]) == 0
     for suffix in (".gds", ".spice", ".json"):
-        assert (out / f"sw_test{suffix}").stat().st_size > 0
-
-
-@pytest.mark.parametrize("call", [GOOD, "prim resarray --dev res_high_po --units 4"])
-def test_output_that_is_a_file_is_refused(call, tmp_path, capsys):
-    taken = tmp_path / "taken"
-    taken.write_text("not a folder\n")
-    for out in (taken, taken / "below"):
-        assert cli.main(shlex.split(f"{call} -o {out}")) == 2
-        message = capsys.readouterr().err.strip()
-        assert len(message.splitlines()) == 1
-        assert "-o" in message
-    assert taken.read_text() == "not a folder\n"
-
-
-def test_every_leg_of_the_table_builds(tmp_path):
-    from wader.legs import LEGS
-
-    assert set(LEGS) == {f"b{bit}" for bit in range(12)} | {"term"}
-    for name in ("b0", "b11"):
-        assert cli.main(["prim", "switch", "--leg", name, "-o", str(tmp_path / name)]) == 0
-
-
-# guard rings
-
-def test_rings_pass_the_guard_rule_and_fail_without_the_ntap(tmp_path):
-    from rings import erase_taps
-
-    from wader.checks import guard
-
-    switch.generate("sw", tmp_path / "sw", switch.Leg(2, 2, 4.0, 2.0))
-    gds = tmp_path / "sw" / "sw.gds"
-    result = guard.check(gds)
-    assert result.ok, result.lines
-
-    assert erase_taps(gds, "nwell")
-    result = guard.check(gds)
-    assert not result.ok
-    assert "PMOS gate" in result.lines[0] and result.lines[-1].startswith("guard_ring: FAIL")
+        assert (out / f"{name}{suffix}").stat().st_size > 0

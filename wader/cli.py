@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 from . import placement as places
-from .tech import KIT, RES_HIGH_PO, KitError, kit_path
+from .tech import KIT, RES_HIGH_PO, RULES, KitError, kit_path, snap
 
 # Options whose values may start with '-' as typed (--temp -20,85, --inject -20nA)
 SIGNED_OPTIONS = ("--temp", "--inject", "--ibias")
@@ -104,17 +104,23 @@ def build_parser():
     ladder_array.add_argument("--kit", default=KIT)
     ladder_array.add_argument("-o", "--out", required=True)
 
-    pair = kinds.add_parser("switch", help="lvt switch pair of one ladder leg")
+    pair = kinds.add_parser("switch", help="the lvt switch pair of one ladder leg, alone in its deep n-well")
     pair.add_argument("--dev", default=SWITCH_DEVICES, help=f"the pair's devices, {SWITCH_DEVICES}")
     pair.add_argument("--leg", help="a leg of the sized ladder (b0 to b11, term); sets the other sizes")
-    pair.add_argument("--fingers", type=whole(0), help="fingers in parallel (P)")
-    pair.add_argument("--stack", type=whole(0), help="fingers in series (S)")
-    pair.add_argument("--width", type=positive_float(), help="pfet finger width, um")
-    pair.add_argument("--width-n", type=positive_float(), help="nfet finger width, um; default half the pfet's")
+    pair.add_argument("--fingers", type=whole(0), help="parallel paths (P)")
+    pair.add_argument("--stack", type=whole(0), help="fingers in series on each path (S)")
+    pair.add_argument("--width", type=positive_float(), help="nfet finger width, um")
+    pair.add_argument("--width-p", type=positive_float(), help="pfet finger width, um; default the sized ratio")
     pair.add_argument("--length-p", type=positive_float(), default=0.35, help="pfet_01v8_lvt L, um")
-    pair.add_argument("--length-n", type=positive_float(), default=0.15, help="nfet_01v8_lvt L, um")
+    pair.add_argument("--length-n", type=positive_float(), default=0.35, help="nfet_01v8_lvt L, um")
     pair.add_argument("--kit", default=KIT)
     pair.add_argument("-o", "--out", required=True)
+
+    bank = kinds.add_parser("switchbank", help="the switch legs of both ladders in one deep n-well")
+    bank.add_argument("--dev", default=SWITCH_DEVICES, help=f"the pair's devices, {SWITCH_DEVICES}")
+    bank.add_argument("--length-p", type=positive_float(), default=0.35, help="pfet_01v8_lvt L, um, as sized")
+    bank.add_argument("--kit", default=KIT)
+    bank.add_argument("-o", "--out", required=True)
 
     mirror = kinds.add_parser("mirror", help="current mirror of repeated unit transistors")
     mirror.add_argument("--dev", required=True, help="nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8 or pfet_01v8")
@@ -186,33 +192,61 @@ def ladderarray(args):
     return 0
 
 
+def leg_table():
+    try:
+        from . import legs
+    except ImportError:
+        raise UsageError("--leg: no leg table; write it with python3 -m wader.sizing --write") from None
+    return legs
+
+
 def switch(args):
     from . import switch as generator
-    from .tech import on_grid_half
+    from .switchbank import from_table, generate_single
 
     kit_path(args.kit)
     if args.dev != SWITCH_DEVICES:
         raise UsageError(f"--dev: unknown device pair '{args.dev}', allowed: {SWITCH_DEVICES}")
     if args.leg is not None:
-        try:
-            from .legs import LEGS
-        except ImportError:
-            raise UsageError("--leg: no leg table; write it with python3 -m wader.sizing --write") from None
-        if args.leg not in LEGS:
-            raise UsageError(f"--leg: unknown leg '{args.leg}', allowed: {', '.join(LEGS)}")
-        for option in ("fingers", "stack", "width", "width_n"):
+        table = leg_table()
+        if args.leg not in table.LEGS:
+            raise UsageError(f"--leg: unknown leg '{args.leg}', allowed: {', '.join(table.LEGS)}")
+        for option in ("fingers", "stack", "width", "width_p"):
             if getattr(args, option) is not None:
                 raise UsageError(f"--{option.replace('_', '-')}: not with --leg, which sets it")
-        size = LEGS[args.leg]
-        leg = generator.Leg(size["fingers"], size["stack"], size["width_p"], size["width_n"])
+        leg = from_table(table.LEGS)[args.leg]
+        leg.length_p, leg.length_n = args.length_p, args.length_n
     else:
         for option in ("fingers", "stack", "width"):
             if getattr(args, option) is None:
                 raise UsageError(f"--{option}: needed unless --leg is given")
-        width_n = args.width_n if args.width_n is not None else on_grid_half(args.width)
-        leg = generator.Leg(args.fingers, args.stack, args.width, width_n, args.length_p, args.length_n)
+        width_p = args.width_p
+        if width_p is None:
+            width_p = max(snap(args.width * leg_table().RATIO), RULES["difftap.2"])
+        leg = generator.Leg(args.fingers, args.stack, args.width, width_p, args.length_n, args.length_p)
+    generator.check(leg)
     out = writable(args.out)
-    generator.generate(out.name, out, leg)
+    generate_single(out.name, out, leg)
+    print(f"wader: wrote {out / out.name}.gds, .spice and .json")
+    return 0
+
+
+def switchbank(args):
+    from . import switch as generator
+    from .switchbank import generate_bank
+
+    kit_path(args.kit)
+    if args.dev != SWITCH_DEVICES:
+        raise UsageError(f"--dev: unknown device pair '{args.dev}', allowed: {SWITCH_DEVICES}")
+    least = generator.LENGTH
+    if args.length_p < least - 1e-9:
+        raise UsageError(f"--length-p: pfet_01v8_lvt switches are drawn at L of at least {least:g} um, "
+                         f"not {args.length_p:g}")
+    if abs(args.length_p - least) > 1e-9:
+        raise UsageError(f"--length-p: the leg table is sized at L = {least:g} um; size it again for {args.length_p:g}")
+    table = leg_table()
+    out = writable(args.out)
+    generate_bank(out.name, out, table.LEGS)
     print(f"wader: wrote {out / out.name}.gds, .spice and .json")
     return 0
 
@@ -303,6 +337,8 @@ def main(argv=None):
             return resarray(args)
         if args.command == "prim" and args.primitive == "switch":
             return switch(args)
+        if args.command == "prim" and args.primitive == "switchbank":
+            return switchbank(args)
         if args.command == "prim" and args.primitive == "ladderarray":
             return ladderarray(args)
         if args.command == "prim" and args.primitive == "mirror":

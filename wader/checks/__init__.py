@@ -35,6 +35,17 @@ def read_top(gds_path):
     return layout, tops[0]
 
 
+def switch_placement(path):
+    """True for the placement that wader.switchbank writes; a missing or unreadable one is left to the centroid rule."""
+    import json
+
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError):
+        return False
+    return isinstance(data, dict) and "legs" in data and "units" not in data
+
+
 def run_rules(build_dir):
     from . import centroid, guard
 
@@ -47,5 +58,10 @@ def run_rules(build_dir):
         return False, [f"rules: FAIL expected one GDS in {folder}, found {found}"]
 
     gds = gds_files[0]
+    if switch_placement(gds.with_suffix(".json")):
+        # switch legs are strips of fingers, not an array of unit instances about one centre
+        result = guard.check(gds)
+        lines = [f"centroid: not run, {gds.name} is a switch placement with no matched unit groups"]
+        return result.ok, lines + result.lines
     results = [centroid.check(gds, gds.with_suffix(".json")), guard.check(gds)]
     return all(result.ok for result in results), [line for result in results for line in result.lines]
