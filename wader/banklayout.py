@@ -19,7 +19,7 @@ RAIL = 0.32                             # as tall as a via1's met1 pad, which si
 RAIL_SPACE = R["m1.2"]
 TAP = R["licon.1"] + 2 * R["licon.7"]
 TAP_SPACE = R["difftap.3"]
-BLOCK_GAP = 2.0
+BLOCK_GAP = 1.9                         # n-well islands of neighbouring blocks, nwell.2a apart
 SET_PITCH = 6.0                         # strip height served by one set of four buses
 BUS_MIN = 0.3
 BUS_MAX = 1.5
@@ -27,9 +27,9 @@ BUS_NETS = ("iout", "vcm", "leg", "m")
 # met2 under a via2 stacked on a via1: the adjacent-side enclosures of both, across and along
 PAD2 = (R["via2.1a"] + 2 * R["via2.5"], R["via.1a"] + 2 * R["m2.5"])
 RING = 0.41
-PTAP_CLEAR = 0.6                        # tiers to the vcm ptap ring
-PTAP_TO_WELL = 0.35
-NWELL_BAND = 1.6                        # n-well ring over the deep n-well edge
+PTAP_CLEAR = 0.45                       # tiers to the vcm ptap ring, psdm.2 from the tap columns
+PTAP_TO_WELL = 0.42                     # with PTAP_CLEAR and the ring, nwell.2a from the pmos islands
+NWELL_BAND = 1.5                        # n-well ring over the deep n-well edge
 NWELL_OUT = R["nwell.5a"]
 TRUNK = 2.0                             # iout and vcm trunks on met4
 TRACKS = Tracks(R["via2.1a"] + 2 * R["m3.4"], R["m3.2"])
@@ -333,6 +333,11 @@ def driver_cells(legs):
     return cells
 
 
+def shift_cells(cells, dx):
+    for c in cells:
+        c.p, c.n = mos.shifted(c.p, dx), mos.shifted(c.n, dx)
+
+
 def place_drivers(cells, centre):
     """Each inverter on its own slot, its output column on a met3 track, the group centred at x = centre."""
     slots = []
@@ -385,8 +390,9 @@ def draw_frame(drawing, cell, frame):
                 kdb.DBox(inner.right, inner.bottom, outer.right, inner.top)):
         drawing.box(cell, "nwell", box.left, box.bottom, box.right, box.top)
     middle = (NWELL_BAND - RING) / 2
-    ntap = tap_ring(drawing, cell, inner.enlarged(middle, middle), "ntap", RING, well=False)
-    ptap = tap_ring(drawing, cell, frame.ptap_inner, "ptap", RING)
+    # the lower sides carry li only, so the drivers' channel may run over them
+    ntap = tap_ring(drawing, cell, inner.enlarged(middle, middle), "ntap", RING, metal_sides=(1, 2, 3), well=False)
+    ptap = tap_ring(drawing, cell, frame.ptap_inner, "ptap", RING, metal_sides=(1, 2, 3))
 
     # both rings are vcm: bridge them in met1 on the left and right sides
     y = on_grid(frame.interior.center().y)
@@ -464,6 +470,29 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
         xs = [down[leg.nets[net]].x for leg in legs for net in ("sel", "selb")]
         groups.append(place_drivers(cells, (min(xs) + max(xs)) / 2))
 
+    # the outer groups are wider than their blocks, so they are kept inside the frame
+    for cells, limit in ((groups[0], frame.well_outer.left), (groups[-1], frame.well_outer.right)):
+        left = min(c.p.diff.left for c in cells) - 0.4 - RING - 0.18
+        right = max(c.p.diff.right for c in cells) + 0.4 + RING + 0.18
+        steps = 0
+        if left < limit and cells is groups[0]:
+            steps = TRACKS.reaching(limit - left)
+        elif right > limit and cells is groups[-1]:
+            steps = -TRACKS.reaching(right - limit)
+        if steps:
+            shift_cells(cells, steps * TRACKS.pitch)
+
+    # code tracks must keep clear of the vdd supply tracks that pass down beside them
+    vdd = [wire.x for wire in supplies if wire.net == "vdd"]
+    for cells, direction in zip(groups, [1] + [1] * (len(groups) - 2) + [-1]):
+        for _ in range(6):
+            codes = [logic.head_x(c.p.gates[0], logic.outward(c, 0)) for c in cells[::2]]
+            if all(abs(x - code) >= TRACKS.pitch for x in vdd for code in codes):
+                break
+            shift_cells(cells, direction * TRACKS.pitch)
+        else:
+            raise ValueError("drivers: no place for the code tracks clear of the vdd supply tracks")
+
     # channel pins
     upper = []
     outputs = {}
@@ -476,7 +505,7 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
             upper.append((wire.net, outputs[wire.net], "bottom"))
 
     # heights from the deep n-well down
-    channel_top = on_grid(frame.well_outer.bottom - 0.6)
+    channel_top = on_grid(frame.interior.bottom - 0.9)
     channel_bottom = on_grid(channel_top - logic.channel_height(upper))
     rail = on_grid(channel_bottom - 0.3)
     n_y = on_grid(rail - 0.75 - DRIVERS["n"][1])
@@ -529,7 +558,7 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     drawing.box(cell, "met1", left, vdd_y.bottom, right, vdd_y.top)
     track = TRACKS.width / 2
     drawing.box(cell, "met2", left, rail - track, right, rail + track)
-    strip = kdb.DBox(left + 0.4, rail - RING / 2, right - 0.4, rail + RING / 2)
+    strip = kdb.DBox(left + 0.5, rail - RING / 2, right - 0.5, rail + RING / 2)
     drawing.box(cell, "tap", strip.left, strip.bottom, strip.right, strip.top)
     drawing.box(cell, "li", strip.left, strip.bottom, strip.right, strip.top)
     grow = R["psd.5b"]
@@ -545,7 +574,7 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
             stack(drawing, cell, wire.x, stop)
 
     # code inputs from the lower edge to each first inverter's pmos head
-    bottom = on_grid(min(r.outer.bottom for r in rings) - 0.6)
+    bottom = on_grid(min(r.outer.bottom for r in rings) - 0.4)
     codes = []
     for cells in groups:
         for c in cells[::2]:
@@ -566,9 +595,9 @@ def draw_top(drawing, cell, bank, verticals, frame, below):
     right = max(frame.well_outer.right, below["right"])
 
     # outer vss ring around everything drawn so far
-    inside = kdb.DBox(left - 0.5, below["bottom"], right + 0.5, max(frame.well_outer.top, trunks["vcm"][1]) + 0.5)
+    inside = kdb.DBox(left - 0.2, below["bottom"], right + 0.2, max(frame.well_outer.top, trunks["vcm"][1]) + 0.2)
     ring = tap_ring(drawing, cell, inside, "ptap", RING)
-    top_edge = on_grid(ring.outer.top + 0.8)
+    top_edge = on_grid(ring.outer.top)
     for net, (y0, y1) in trunks.items():
         drawing.box(cell, "met4", left, y0, right, y1)
         middle = on_grid((left + right) / 2)

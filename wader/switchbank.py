@@ -75,6 +75,48 @@ def side_tiers(legs, centre):
     return max(1, min(len(legs), round(ratio)))
 
 
+def deal(legs, tiers, pitch=0.63, spare=2):
+    """Legs onto tiers, each tier in the array's order, with the shortest longest tier whose leg pins
+    can still step right along the upper edge in the array's order.
+
+    A depth-first search over the legs in order; a leg's pin must lie in its own span and keep
+    `spare` tracks of it free for the leg's other wires.
+    """
+    from .banklayout import TAP, TAP_SPACE
+
+    lengths = [switch.plan(leg.leg).right for leg in legs]
+    best = {"width": float("inf"), "rows": None}
+
+    def search(index, cursors, rows, last):
+        if max(cursors) + TAP >= best["width"]:
+            return
+        if index == len(legs):
+            best["width"], best["rows"] = max(cursors) + TAP, [list(row) for row in rows]
+            return
+        tried_empty = False
+        for tier in sorted(range(tiers), key=lambda t: cursors[t]):
+            if not rows[tier]:
+                if tried_empty:
+                    continue
+                tried_empty = True
+            left = cursors[tier] + TAP + TAP_SPACE
+            right = left + lengths[index]
+            pin = left + 0.2 if last is None else max(left + 0.2, last + pitch)
+            if pin > right - 0.2 - spare * pitch:
+                continue
+            saved = cursors[tier]
+            cursors[tier] = right + TAP_SPACE
+            rows[tier].append(legs[index])
+            search(index + 1, cursors, rows, pin)
+            rows[tier].pop()
+            cursors[tier] = saved
+
+    search(0, [0.0] * tiers, [[] for _ in range(tiers)], None)
+    if best["rows"] is None:
+        raise BankError(f"no way to deal {len(legs)} legs onto {tiers} tiers with their pins in order")
+    return [row for row in best["rows"] if row]
+
+
 def plan_bank(name="sw_bank", table=None, tiers=None):
     """Untrimmed legs in side blocks of tiers dealt out in order; the trimmed legs in one tall centre tier."""
     if table is None:
@@ -93,7 +135,7 @@ def plan_bank(name="sw_bank", table=None, tiers=None):
         if side is None:
             blocks.append([centre])
             continue
-        blocks.append([side[tier::tiers] for tier in range(tiers) if side[tier::tiers]])
+        blocks.append(deal(side, tiers))
     ports = [pin for pin in ladder_array.ports() if pin.startswith("l")]
     ports += ["iout", "vcm"] + [code_pin(pin) for pin in ports] + ["vdd", "vss"]
     by_pin = {leg.name: leg for leg in legs}

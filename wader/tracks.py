@@ -51,3 +51,17 @@ def allocate(verticals, tracks, low, high, taken=None, leftmost=False):
         else:
             raise TrackError(f"{wire.net}: every track between x = {wire.x_low:g} and {wire.x_high:g} um is taken")
     return taken
+
+
+def pitch_order_fits(windows, pitch=0.63, margin=0.2, spare=2):
+    """Whether one point in each window, taken in order, can step right by a pitch each time.
+
+    Each point keeps `spare` pitches of its window free to its right for other wires.
+    """
+    last = None
+    for low, high in windows:
+        x = low + margin if last is None else max(low + margin, last + pitch)
+        if x > high - margin - spare * pitch:
+            return False
+        last = x
+    return True
