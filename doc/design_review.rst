@@ -7,13 +7,19 @@ cases that its second round filed with the requirements. They were found by
 reading the plan and are run here as behavioural studies (below). Rows 12 to 16
 are the faults in ordinary operation from the same round, worked there with
 small ngspice decks and a nodal model of both ladders.
-Rows 19, 20 and 22 come from its third round and are held by the trim cells;
-the other rows of that round are not listed here yet.
+Rows 19, 20 and 22 come from its third round and are held by the trim cells.
+The other rows of that round are not listed here yet. Rows 23 to 29 come from
+its fourth round, and rows 30 to 32 from the review of the shared switch
+stacks that followed it (Wader design review, fourth round). Row 33 belongs to
+the trim bank and is not listed here yet.
 
-The lvt switch pair is the first part of ``r2r_core`` to be built. Its leg
-sizing, its driver test and its switch rows in the sign-off configuration hold
-the switch side of rows 1, 4 and 13, and ``signoff run signoff/r2r.toml``
-passes those rows on the extracted leg cells (figures in rows 1 and 13). The parsing of row 7 is checked by
+The lvt switches are the first part of ``r2r_core`` to be built. They are now
+one switch bank, ``sw_bank``, which holds the NMOS-led legs of both ladders in
+one deep n-well and replaces the 13 PMOS-led leg cells of the first design.
+Rows 1, 4 and 13 now point at the bank's sizing, its generator tests and its
+rows in the sign-off configuration, and so do the switch parts of rows 23 to
+32. The figures of those rows on the extracted ``sw_bank`` are given in the
+Switch bank notes (section Sign-off run). The parsing of row 7 is checked by
 ``tests/test_cli.py``. Every other row, and the parts of rows 1, 4 and 13 that
 need the trim DACs, the ladder or the linearity bench, points at a bench that
 is not built yet and at its open item on the pending list.
@@ -37,18 +43,16 @@ is not built yet and at its open item on the pending list.
      - Every one of the 13 legs runs at one current density and one drop, at
        most 1 mV at ss, -20 °C. Legs 0 to 7 and the termination are parallel
        and series stacks of one unit switch finger.
-     - ``wader/sizing.py`` gives all 13 legs one drop at ss, -20 °C, from one
-       finger in legs 0 to 7 and the termination and from wide fingers in
-       legs 8 to 11. The sign-off rows ``switch_spread`` (largest drop
-       difference among legs 0 to 7 and the termination, at most 20 µV, seven
-       corners) and ``switch_trim_spread`` (trimmed legs against those, at
-       most 100 µV) check it on the extracted cells ``sw_b0`` to ``sw_b11``
-       and ``sw_term``. Both pass: at most 7.5 µV and 27.6 µV over the seven
-       corners, with wire resistance extracted. Nominal calibration at
+     - ``wader/sizing.py`` gives all 13 legs one drop at ss, -20 °C
+       (683.34 µV), from one finger in legs 0 to 7 and the termination and
+       from one wide finger in legs 8 to 11. The sign-off rows
+       ``switch_spread`` (largest drop difference among legs 0 to 7 and the
+       termination, at most 20 µV, seven corners) and ``switch_trim_spread``
+       (trimmed legs against those, at most 100 µV) check it on the extracted
+       ``sw_bank``, both ladders and both code states. Nominal calibration at
        ss_cold on the schematic, with no trim code at the end of its range,
-       is not built yet:
-       ``brief:cell:switch_pair``. The linearity bench is not built yet:
-       ``r2r:spec:dnl``, ``r2r:spec:inl``.
+       is not built yet: ``brief:cell:switch_pair``. The linearity bench is
+       not built yet: ``r2r:spec:dnl``, ``r2r:spec:inl``.
    * - 2
      - With equal-density switches (about 16,000 µm of PMOS) the area adds up
        to 53,000 to 60,000 µm² at a loose pitch.
@@ -75,8 +79,9 @@ is not built yet and at its open item on the pending list.
      - Drivers and trim logic use nfet_01v8 and pfet_01v8. The trim DACs and
        their bias get their own supply pin (vdd_trim), and the row measures
        vdd_trim and ibias.
-     - The switch drivers are ``nfet_01v8`` and ``pfet_01v8``, checked by
-       ``test_dummies_are_shorted_and_drivers_standard_vt`` in
+     - The switch drivers of ``sw_bank`` are ``nfet_01v8`` and
+       ``pfet_01v8``, checked on the bank's netlist by
+       ``test_every_switch_body_is_vcm_and_drivers_are_standard_vt`` in
        ``tests/test_switch.py``. vdd_trim and the trim_current row (ff_hot,
        with the code that turns off the most driver PMOS) belong to the trim
        DACs and are not built yet: ``r2r:spec:trim_current``.
@@ -171,13 +176,13 @@ is not built yet and at its open item on the pending list.
        leg's current fixes S/P, and P·S is raised until the random drop of
        legs 0 to 7 and the termination is within 20 µV. The common drop stays
        at most 1 mV.
-     - ``wader/sizing.py`` sizes the arrays to that limit, and
+     - ``wader/sizing.py`` sizes the arrays to that limit, aiming at 16 µV
+       so that the 40-sample estimate keeps its margin, and
        ``tests/test_sizing.py`` compares its arithmetic with ngspice. The
        sign-off rows ``switch_sigma_b0`` to ``switch_sigma_b7`` and
-       ``switch_sigma_term`` take the drop sigma of each of those legs over
-       40 fixed-seed samples at ss_cold, at most 20 µV. All nine pass, the
-       largest being 17.7 µV (b2). Not built yet:
-       dnl_yield, ``r2r:spec:dnl_yield``.
+       ``switch_sigma_term`` take the drop sigma of each of those legs in the
+       extracted ``sw_bank`` over 40 fixed-seed samples at ss_cold, at most
+       20 µV. Not built yet: dnl_yield, ``r2r:spec:dnl_yield``.
    * - 14
      - A 200 µm met2 link at minimum width inside the interleaved array is
        179 Ω in series with a 2R leg. At bit 7 that costs 0.55 LSB of DNL,
@@ -251,6 +256,121 @@ is not built yet and at its open item on the pending list.
        one ``res_high_po`` of 1.41 µm by 4,275.25 µm. The crossings with the
        resistors high and low are not run on the trim cells yet:
        ``brief:run:crossings``.
+   * - 23
+     - A bank with one ring around it fails Magic's latch-up rules. In a
+       switch bank of 74 by 58 µm an n-diffusion at the centre fails LU.2.1
+       and a p-diffusion 35 µm from the ring's n-taps fails LU.3, and in a
+       trim bank of 78 by 77 µm an n-diffusion 16 µm inside the ring fails
+       LU.2. The KLayout deck has no such rule.
+     - major
+     - ``sw_bank`` has a tap column between every two legs and at both ends
+       of every strip, ptap on vcm in the NMOS strips and ntap on vcm in the
+       PMOS strips, and a ptap strip under the drivers' vss rail. The trim
+       bank is not built here.
+     - Magic DRC of ``sw_bank`` in ``signoff run signoff/r2r.toml``, which
+       runs LU.2, LU.2.1 and LU.3. Our guard-ring rule accepts taps inside
+       the rings, held by ``tests/test_guard_ring.py`` on a bank and on the
+       generated ``sw_bank``.
+   * - 24
+     - With one finger for all small legs the LSB leg and the termination
+       are stacks of 2^m fingers. At 1 mV the NMOS-led legs with full stacks
+       need about 1,740 devices, and with eight trim DACs the core passes
+       3,500.
+     - major
+     - The sizing searches the drop, the finger and the PMOS to NMOS ratio
+       under the estimated area and the device count, and prints P and S of
+       every leg. The chosen design counts 908 devices for both ladders, of
+       which 884 are drawn and 24 are the unused allowance for dummies.
+     - ``tests/test_sizing.py`` checks the counts and the search, and
+       ``test_bank_ports_and_device_count`` in ``tests/test_switch.py``
+       counts every instance of the bank's netlist against the leg table and
+       holds it at or under 1,000.
+   * - 25
+     - The NMOS-led switch depends on the supply at ss, -20 °C. A leg sized
+       for 20 µV of random drop at 1.2 V has about 35, 60 and 146 µV at 1.17,
+       1.14 and 1.08 V, and a behavioural model put 1 %, 3 % and 74 % of
+       samples over 0.5 LSB of DNL there. The only low-supply run was
+       ff, 85 °C, the easiest case.
+     - major
+     - Accepted, because the area limit is binding and the supply is
+       specified at 1.2 V. The datasheet states the lowest vdd (about 1.17 V
+       at ss, -20 °C). The datasheet is not built yet:
+       ``brief:call:views``.
+     - Crossing runs of ``switch_drop`` at ss, -20 °C with vdd at 1.14 V and
+       1.08 V, run by hand outside CI (Switch bank notes, section Supply
+       sensitivity), and the stretch rows ``switch_sigma_low_b0`` to
+       ``switch_sigma_low_term`` at 1.14 V.
+   * - 26
+     - The fallback without a sourcing mirror needs 127 units and 64 selects
+       a DAC, about 400 devices, and 3,250 for eight, over the device budget.
+     - minor
+     - Dropped. The trim bank work holds the sourcing drain near vcm
+       instead (the trim bank issue).
+     - Not built here. The sourcing unit's miss stands as
+       ``miss:trim_test_unit``.
+   * - 27
+     - One deep n-well a ladder cannot sit under the interleaved array,
+       because two deep n-wells need 6.3 µm between them plus their n-well
+       rings, more than the leg pitch.
+     - minor
+     - One deep n-well for the switches of both ladders, on vcm. ``sw_bank``
+       is drawn that way as one cell.
+     - KLayout and Magic DRC of ``sw_bank`` in ``signoff run
+       signoff/r2r.toml``.
+   * - 28
+     - ``.param MC_MM_SWITCH=1`` placed before ``.lib ... ss`` is overwritten
+       by the corner section, and 120 samples came out identical.
+     - minor for sign-off, whose header enables mismatch itself
+     - The sizing's mismatch decks set it after the ``.lib`` line
+       (``finger_sigma`` in ``wader/sizing.py``).
+     - ``python3 -m wader.sizing`` prints the finger sigma at every width
+       it measures (9.85 % at 2.4 µm down to 2.37 % at 36 µm at ratio 0.5),
+       and the sign-off rows ``switch_sigma_b0`` to ``switch_sigma_term``
+       print theirs from sign-off's own header.
+   * - 29
+     - With fresh seeds on the extracted trim test cell, one step at
+       ff, 85 °C read 0.41 LSB because a level solved from scratch and one
+       reached from its neighbour differed by 2.8 nA, with the sum node
+       121 µV apart, inside the default tolerance of 600 µV. The fixed seeds
+       of the trim row did not show it.
+     - major
+     - The switch drop bench sets its own tolerances (KLU, reltol 1e-6,
+       abstol 1e-15, vntol 1e-9). The trim bench's part belongs to the trim
+       bank issue.
+     - ``tests/test_switch_drop.py`` holds the bench's drops under tenfold
+       tighter tolerances and from another start.
+   * - 30
+     - In a netlist of the extracted parts an operating point after a code
+       change took 22 s, every one through gmin stepping, because the off
+       side of each full stack leaves its inner nodes floating between off
+       devices. A schematic of both ladders with 0.05 Ω at every switch
+       terminal took about 6,100 Newton iterations a code change.
+     - blocker for the core's benches
+     - Each leg is P chains of S - 1 always-on fingers shared by both sides
+       into one steering node a strip, then P steering fingers from that
+       node to each side. No node floats in either code state.
+     - ``tests/test_switch_convergence.py`` holds the Newton iterations of
+       every operating point after a code change. The timed linearity sample
+       is not run yet: ``r2r:spec:dnl_yield``.
+   * - 31
+     - The plan wrote S/P of leg k as 2^(k-m). For m = 4 that makes leg 0
+       sixteen fingers in parallel, with about 3 µV of drop against 812 µV
+       elsewhere and about 20 nA (1.8 LSB) too much current.
+     - minor
+     - Written as 2^(m-k), which the plan's next sentence already implied.
+       The sizing writes exact power-of-two ratios, with leg 0 at S/P = 16.
+     - ``test_untrimmed_legs_are_one_finger_at_power_of_two_ratios`` in
+       ``tests/test_sizing.py``, and the row ``switch_spread`` on the drops.
+   * - 32
+     - The plan's description of the switches and its primitive table still
+       showed two full transmission-gate sides, so a generator built to them
+       would draw full stacks again.
+     - minor
+     - Both now describe the shared string and the mirror-symmetric steering
+       pair, and the generator builds exactly that.
+     - ``test_every_leg_has_p_chains_and_p_steering_fingers_a_side`` and
+       ``test_steering_pair_is_mirror_symmetric`` in
+       ``tests/test_switch.py``.
 
 Studies of the second review
 ----------------------------

@@ -20,10 +20,10 @@ CALLS = {
 KNOWN_FLOATS = {
     ("prim resarray", "--width"), ("prim resarray", "--length"),
     ("prim ladderarray", "--width"), ("prim ladderarray", "--length"),
-    ("prim switch", "--width"), ("prim switch", "--width-n"),
+    ("prim switch", "--width"), ("prim switch", "--width-p"),
     ("prim switch", "--length-p"), ("prim switch", "--length-n"),
     ("prim mirror", "--w"), ("prim mirror", "--l"),
-    ("prim trimdac", "--ibias"),
+    ("prim switchbank", "--length-p"), ("prim trimdac", "--ibias"),
 }
 
 # under /proc and /sys a folder cannot be made even by root, who ignores permission bits
