@@ -13,6 +13,7 @@ CALLS = {
     "prim resarray": "prim resarray --dev res_high_po --units 4",
     "prim ladderarray": "prim ladderarray --dev res_high_po",
     "prim switch": "prim switch --fingers 1 --stack 1 --width 4",
+    "prim switchbank": "prim switchbank",
     "prim mirror": "prim mirror --dev nfet_01v8_lvt --w 2 --l 1 --ratio 1:4 --pattern ABBA",
     "prim trimdac": "prim trimdac",
 }

@@ -164,8 +164,8 @@ def test_bin_edges_in_either_device():
     assert sizing.pmos_width(1.0, 0.25) == sizing.MIN_WIDTH
 
 
-def candidate(area, devices, drop=900.0, width=10.0):
-    return SimpleNamespace(area_um2=area, devices=devices, drop_uv=drop, width_n=width)
+def candidate(area, devices, drop=900.0, width=10.0, width_p=5.0):
+    return SimpleNamespace(area_um2=area, devices=devices, drop_uv=drop, width_n=width, width_p=width_p)
 
 
 def test_least_area_in_either_order():
@@ -179,6 +179,14 @@ def test_least_area_in_either_order():
     assert sizing.least_area(candidates[::-1]) is at_limit
     assert sizing.least_area([tied_with_more, tied_with_fewer, large]) is tied_with_fewer
     assert sizing.least_area([large, tied_with_fewer, tied_with_more]) is tied_with_fewer
+
+
+@pytest.mark.parametrize("width_p, chosen", [(sizing.STRIP_MIN_WIDTH - 0.005, "wide"), (sizing.STRIP_MIN_WIDTH, "narrow")])
+def test_least_area_keeps_the_strip_rule(width_p, chosen):
+    narrow = candidate(5000.0, 900, width_p=width_p)
+    wide = candidate(6000.0, 900)
+    assert sizing.least_area([narrow, wide]) is (wide if chosen == "wide" else narrow)
+    assert sizing.least_area([wide, narrow]) is (wide if chosen == "wide" else narrow)
 
 
 def test_least_area_with_nothing_feasible():
