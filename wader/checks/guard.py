@@ -45,8 +45,9 @@ def check(gds_path):
         return result
 
     faults = {}
+    verdicts = {}
     for shape, what, kind, home in devices:
-        reason = ring_fault(shape, kind, home, rings, layers)
+        reason = ring_fault(shape, kind, home, rings, layers, verdicts)
         if reason:
             faults.setdefault((what, reason), []).append(centre(shape, layout))
     well_faults = 0
@@ -78,7 +79,7 @@ def check(gds_path):
     return result
 
 
-def ring_fault(shape, kind, home, rings, layers):
+def ring_fault(shape, kind, home, rings, layers, verdicts=None):
     """Why no ring around the shape will do, or None when one does."""
     around = sorted((ring for ring in rings[kind] if encloses(ring, shape)), key=lambda ring: ring.bbox().area())
     if not around:
@@ -89,20 +90,32 @@ def ring_fault(shape, kind, home, rings, layers):
         return f"is not inside a closed {kind} ring"
     reasons = []
     for ring in around:
-        area = kdb.Region(ring)
-        if kind == "ptap" and touches(layers["nwell"], ring):
-            reasons.append("has its ptap ring overlapping nwell")
-        elif kind == "ntap" and not (area - layers["nwell"]).is_empty():
-            reasons.append("has its ntap ring not fully inside nwell")
-        elif (area & layers["licon"]).is_empty():
-            reasons.append("has its tap ring without licon")
-        elif kind == "ptap" and home is not None and not (area - home).is_empty():
-            reasons.append("has no closed ptap ring inside its deep n-well")
-        elif kind == "ptap" and home is None and touches(layers["dnwell"], ring):
-            reasons.append("has its ptap ring over a deep n-well")
-        else:
+        key = (id(ring), kind, id(home))
+        if verdicts is None or key not in verdicts:
+            reason = ring_verdict(ring, kind, home, layers)
+            if verdicts is not None:
+                verdicts[key] = reason
+        reason = verdicts[key] if verdicts is not None else reason
+        if reason is None:
             return None
+        reasons.append(reason)
     return reasons[0]
+
+
+def ring_verdict(ring, kind, home, layers):
+    """What is wrong with one closed ring for a device of this kind, or None; the same for every device in it."""
+    area = kdb.Region(ring)
+    if kind == "ptap" and touches(layers["nwell"], ring):
+        return "has its ptap ring overlapping nwell"
+    if kind == "ntap" and not (area - layers["nwell"]).is_empty():
+        return "has its ntap ring not fully inside nwell"
+    if (area & layers["licon"]).is_empty():
+        return "has its tap ring without licon"
+    if kind == "ptap" and home is not None and not (area - home).is_empty():
+        return "has no closed ptap ring inside its deep n-well"
+    if kind == "ptap" and home is None and touches(layers["dnwell"], ring):
+        return "has its ptap ring over a deep n-well"
+    return None
 
 
 def well_fault(well, gates, rings, layers):
