@@ -2,7 +2,7 @@
 
 Wader draws matched layout primitives for SKY130 (sky130A) in Python with klayout.db, and builds from them a trimmed 12-bit differential R-2R ladder core that runs from 1.2 V. The core is meant for an audio-band DAC in a microcontroller that has no 2.7 V boost rail. Every generator writes the GDS and the SPICE netlist from one placement, so a unit that is placed is a unit that is netlisted.
 
-The cells through layout and sign-off so far are the unit-resistor array `ra` (36 units of 20 kOhm), the 13 lvt switch pairs of one ladder (`sw_b0` to `sw_b11` and `sw_term`), `ra_ladder` with the 74 resistor units of both ladders wired as two R-2R ladders, and four current mirrors: `m14` (the mirror call as typed below), the trim DAC's sourcing mirror `trim_mirror`, and the weak-inversion trim units `trim_unit_8` and `trim_unit_5p6` (see `doc/mirror.rst`). The signed trim DAC `trim_dac`, its bias `trim_bias` and a test cell `trim_test` of one of each are built too (see `doc/trim.rst`). Three small array variants (`ra_rows`, `ra_narrow`, `ra_wide`) keep the two-row wiring and the narrowest and widest kit widths clean in the same run. The switch legs are sized by `python3 -m wader.sizing`, which simulates the drawn finger and writes `wader/legs.py` (see `doc/switch.rst`). The resistor arrays are wired by Wader's own channel router (`wader/router.py`, see `doc/router.rst`). Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
+The cells through layout and sign-off so far are the unit-resistor array `ra` (36 units of 20 kOhm), the switch bank `sw_bank` (the NMOS-led lvt switch legs of both ladders with their drivers, in one deep n-well) and two of its legs drawn alone (`sw_b0`, `sw_term`), `ra_ladder` with the 74 resistor units of both ladders wired as two R-2R ladders, and four current mirrors: `m14` (the mirror call as typed below), the trim DAC's sourcing mirror `trim_mirror`, and the weak-inversion trim units `trim_unit_8` and `trim_unit_5p6` (see `doc/mirror.rst`). The signed trim DAC `trim_dac`, its bias `trim_bias` and a test cell `trim_test` of one of each are built too (see `doc/trim.rst`). Three small array variants (`ra_rows`, `ra_narrow`, `ra_wide`) keep the two-row wiring and the narrowest and widest kit widths clean in the same run. The switch legs are sized by `python3 -m wader.sizing`, which simulates the drawn finger and writes `wader/legs.py` (see `doc/switch.rst`). The resistor arrays are wired by Wader's own channel router (`wader/router.py`, see `doc/router.rst`). Everything that is not built yet is listed in `signoff/pending`, and CI prints that list on every run.
 
 ## Set-up
 
@@ -32,8 +32,9 @@ Sign-off is the machine's `signoff` command, configured in `signoff/r2r.toml`, w
 |---|---|
 | `wader prim resarray --dev res_high_po --units 36 --centroid --guard ptap -o build/ra` | the unit-resistor array, written as `build/ra/ra.gds`, `ra.spice` and `ra.json` (the placement) |
 | `wader prim ladderarray --dev res_high_po -o build/ra_ladder` | both ladders' resistor units in one row, wired by the router |
-| `wader prim switch --leg b7 -o build/sw_b7` | the switch pair of one ladder leg, sized from `wader/legs.py` |
-| `wader prim switch --fingers 2 --stack 4 --width 15.34 -o build/sw` | a switch pair of any size (P fingers in parallel by S in series) |
+| `wader prim switchbank -o build/sw_bank` | the switch legs of both ladders, sized from `wader/legs.py`, in one deep n-well |
+| `wader prim switch --leg b7 -o build/sw_b7` | one leg of the table alone, in its own deep n-well |
+| `wader prim switch --fingers 2 --stack 4 --width 4.56 -o build/sw` | a leg of any size (P parallel paths of S fingers in series) |
 | `wader check --rules build/ra` | the centroid and guard-ring rules on a built cell |
 | `wader check build/ra` | sign-off DRC and LVS (by `signoff`), then the two rules |
 | `wader prim mirror --dev nfet_01v8_lvt --w 2 --l 1 --ratio 1:4 --pattern ABBA --dummies 1 -o build/m14` | a current mirror of repeated unit transistors in common centroid |
@@ -43,7 +44,7 @@ Sign-off is the machine's `signoff` command, configured in `signoff/r2r.toml`, w
 
 Run as `python3 -m wader ...` in a clone, or as `wader ...` after `pip install -e .`.
 
-The resistor array takes `--width` (a kit width: 0.35, 0.69, 1.41, 2.85 or 5.73 um) and `--length` in um. The defaults, 1.41 um by 85.505 um, give a 20 kOhm unit. `--groups NAME:COUNT,...` labels the units (by default two halves, `msb` and `lsb`), `--centroid` places every group in mirror pairs about the array's centre, `--dummies N` adds N dummy columns on each side, `--dummy-rows N` dummy rows, and `--rows N` splits the units into N rows. Every head is wired by the channel router. Bad input gets a one-line error that names the option, and nothing is written. The switch pair takes `--width-n` (default half the pfet width), `--length-p` (0.35 um or more) and `--length-n`. The mirror takes a unit's `--w` and `--l` in um, `--ratio A:B` (reference to output units for each letter of the pattern), `--pattern` of A and B letters, `--dummies N` at each end of the row, `--split` for a drain pin on every output unit, and `--ref-stack N` for N series select switches between the diode node and the reference (nfet mirrors).
+The resistor array takes `--width` (a kit width: 0.35, 0.69, 1.41, 2.85 or 5.73 um) and `--length` in um. The defaults, 1.41 um by 85.505 um, give a 20 kOhm unit. `--groups NAME:COUNT,...` labels the units (by default two halves, `msb` and `lsb`), `--centroid` places every group in mirror pairs about the array's centre, `--dummies N` adds N dummy columns on each side, `--dummy-rows N` dummy rows, and `--rows N` splits the units into N rows. Every head is wired by the channel router. Bad input gets a one-line error that names the option, and nothing is written. The switch leg takes `--width` (the nfet finger), `--width-p` (default the sized pfet to nfet ratio), `--length-p` and `--length-n` (both 0.35 um, the length the table is sized at, or more). The bank takes `--dev` and `--length-p`, which must be the sized 0.35 um. The mirror takes a unit's `--w` and `--l` in um, `--ratio A:B` (reference to output units for each letter of the pattern), `--pattern` of A and B letters, `--dummies N` at each end of the row, `--split` for a drain pin on every output unit, and `--ref-stack N` for N series select switches between the diode node and the reference (nfet mirrors).
 
 ## Layout
 
