@@ -146,14 +146,15 @@ def test_leg_pins_stand_in_array_order_along_the_upper_edge(bank, tmp_path):
     assert seen == switchbank.leg_order()
 
 
-def test_steering_pair_is_mirror_symmetric():
-    leg = switch.Leg(3, 2, 4.0, 2.0)
+@pytest.mark.parametrize("fingers", [1, 2, 3, 8, 16])
+def test_steering_island_is_mirror_symmetric(fingers):
+    leg = switch.Leg(fingers, 2, 4.0, 2.0)
     contacts, roles = switch.islands(leg)["steer"]
-    assert len(contacts) == 2 * leg.fingers + 1
-    for index in range(1, len(contacts), 2):
-        assert contacts[index] == "m"
-        assert {contacts[index - 1], contacts[index + 1]} == {"iout", "vcm"}
-        assert roles[index - 1] != roles[index]
+    assert len(contacts) == 2 * fingers + 1
+    swapped = ["iout" if net == "vcm" else "vcm" if net == "iout" else net for net in contacts[::-1]]
+    assert swapped == contacts
+    assert [run[0] for run in roles] == ["iout"] * fingers + ["vcm"] * fingers
+    assert contacts[fingers] == "m"
 
 
 def test_single_leg_cell_has_the_table_leg(tmp_path):

@@ -31,12 +31,17 @@ PTAP_CLEAR = 0.45                       # tiers to the vcm ptap ring, psdm.2 fro
 PTAP_TO_WELL = 0.42                     # with PTAP_CLEAR and the ring, nwell.2a from the pmos islands
 NWELL_BAND = 1.5                        # n-well ring over the deep n-well edge
 NWELL_OUT = R["nwell.5a"]
-TRUNK = 2.0                             # iout and vcm trunks on met4
+BAND4 = 4.0                             # iout and vcm bands on met4 over each tier
+BAND4_TALL = 12.0                       # the trimmed legs' tier carries their large currents along itself
+# Bands and spines are wider than 3 um in places, so every met4 space is the wide-metal one (m4.5ab)
+M4_SPACE = 0.4
+SPINE = BLOCK_GAP - 2 * M4_SPACE       # met4 spines in the gaps between blocks
 TRACKS = Tracks(R["via2.1a"] + 2 * R["m3.4"], R["m3.2"])
 DRIVERS = {"n": ("nfet_01v8", 0.65, 0.15), "p": ("pfet_01v8", 1.0, 0.15)}
 PIN = 0.6
 GATE_BUS = 0.3
 UP_SPACING = 5.0                        # leg width for each up track of leg, iout and vcm
+UP_CURRENT = 0.3e-6                     # and leg current, for the untrimmed legs
 UP_REACH = 3.0                          # iout and vcm buses run the whole tier, so their tracks may stray
 
 
@@ -50,6 +55,7 @@ class Tier:
     right: float = 0.0
     n_y: float = 0.0
     taps: list = field(default_factory=list)     # left edges of the tap columns
+    reach: float = 0.0                           # the block's right end, where the last leg's buses may run
 
     @property
     def p_y(self):
@@ -70,6 +76,12 @@ class Tier:
     @property
     def top(self):
         return on_grid(self.p_y + self.width_p + self.above)
+
+    def bands(self):
+        """iout along the tier's lower edge and vcm along its upper edge, on met4."""
+        width = on_grid(min(BAND4 if self.chains else BAND4_TALL, (self.top - self.bottom - 0.4 - M4_SPACE) / 2))
+        return {"iout": (on_grid(self.bottom + 0.2), on_grid(self.bottom + 0.2 + width)),
+                "vcm": (on_grid(self.top - 0.2 - width), on_grid(self.top - 0.2))}
 
     def vdd_rail(self):
         y = self.n_y - BAND - RAIL_SPACE
@@ -126,7 +138,10 @@ def plan_blocks(bank, x0, y0):
             tier.n_y = on_grid(y + tier.below)
             place_tier(tier, x)
             y = tier.top
-        x = on_grid(max(tier.right for tier in tiers) + BLOCK_GAP)
+        right = max(tier.right for tier in tiers)
+        for tier in tiers:
+            tier.reach = right
+        x = on_grid(right + BLOCK_GAP)
         blocks.append(tiers)
     return blocks
 
@@ -187,6 +202,13 @@ def gate_bus(drawing, cell, bar, left, right):
     return box
 
 
+def leg_span(tier, leg):
+    """x span of a leg's buses: from the tap column on its left, and the last leg to the tier's end."""
+    index = tier.legs.index(leg)
+    right = max(tier.right, tier.reach) if index == len(tier.legs) - 1 else leg.rows.right
+    return tier.taps[index], right
+
+
 def draw_leg(drawing, cell, tier, leg, nets):
     """Both strips of a leg; returns the comb bars by net and the leg's bus centres."""
     bars = {}
@@ -208,7 +230,7 @@ def draw_leg(drawing, cell, tier, leg, nets):
         upper, lower = (iout_gates, vcm_gates) if kind == "n" else (vcm_gates, iout_gates)
         for side, gates in (("upper", upper), ("lower", lower)):
             bar = comb(drawing, cell, steer, gates, above=(side == "upper"))
-            bars[(kind, side)] = gate_bus(drawing, cell, bar, leg.rows.left, leg.rows.right)
+            bars[(kind, side)] = gate_bus(drawing, cell, bar, *leg_span(tier, leg))
         if "chain" in rows:
             chain = rows["chain"]
             bar = comb(drawing, cell, chain, chain.gates, above=(kind == "p"))
@@ -219,7 +241,7 @@ def draw_leg(drawing, cell, tier, leg, nets):
         # buses over the strip
         centres, width = bus_sets(row.diff.bottom, row.diff.top)
         columns = [(net, x) for island in rows.values() for net, x in island.columns]
-        span = (leg.rows.left, leg.rows.right)
+        span = leg_span(tier, leg)
         for net in ("leg", "m"):
             if not any(column == net for column, _ in columns):
                 continue
@@ -232,24 +254,38 @@ def draw_leg(drawing, cell, tier, leg, nets):
     return bars, buses
 
 
+def leg_current(leg):
+    """The leg's ladder current from the leg table, in A."""
+    from .legs import LEGS
+
+    return LEGS[leg.table]["current_ua"] * 1e-6 if leg.table in LEGS else 0.0
+
+
 def bus_stops(buses, net):
     return [y for kind in ("n", "p") for y in buses[kind][0][net]]
 
 
-def draw_tier(drawing, cell, tier, top_of_block):
+def bus_heights(buses, net):
+    return {y: buses[kind][1] for kind in ("n", "p") for y in buses[kind][0][net]}
+
+
+def draw_tier(drawing, cell, tier):
     """Strips, tap columns, wells, markers and the tier-wide iout and vcm buses; returns the verticals."""
     verticals = []
     for leg in tier.legs:
         bars, buses = draw_leg(drawing, cell, tier, leg, leg.nets)
         leg.bars, leg.buses = bars, buses
 
-    # tap columns, and iout and vcm along the tier
+    # tap columns, and each leg's own iout and vcm buses; the vcm bus takes the tap column on its left
+    # too. Buses shared along a tier made the legs' drops depend on their neighbours' currents.
+    spans = {leg.name: {net: leg_span(tier, leg) for net in ("iout", "vcm")} for leg in tier.legs}
     for kind, y, width in (("n", tier.n_y, tier.width_n), ("p", tier.p_y, tier.width_p)):
         centres, bus = bus_sets(y, y + width)
         taps = [tap_column(drawing, cell, left, y, y + width, "p" if kind == "n" else "n") for left in tier.taps]
-        for net in ("iout", "vcm"):
-            for bus_y in centres[net]:
-                drawing.box(cell, "met2", tier.left, bus_y - bus / 2, tier.right, bus_y + bus / 2)
+        for leg in tier.legs:
+            for net, (left, right) in spans[leg.name].items():
+                for bus_y in centres[net]:
+                    drawing.box(cell, "met2", left, bus_y - bus / 2, right, bus_y + bus / 2)
         for x in taps:
             for bus_y in centres["vcm"]:
                 drawing.box(cell, "via", x - HALF_VIA1, bus_y - HALF_VIA1, x + HALF_VIA1, bus_y + HALF_VIA1)
@@ -270,27 +306,37 @@ def draw_tier(drawing, cell, tier, top_of_block):
         for net, side in (("sel", "upper"), ("selb", "lower")):
             buses = [leg.bars[(kind, side)] for kind in ("n", "p")]
             stops = [on_grid(bus.center().y) for bus in buses]
-            verticals.append(Vertical(leg.nets[net], leg.rows.left + 0.2, leg.rows.right - 0.2, None, max(stops),
+            left, right = leg_span(tier, leg)
+            verticals.append(Vertical(leg.nets[net], left + 0.2, right - 0.2, None, max(stops),
                                       stops=stops, down=True))
-        # the trimmed legs' own current climbs on one track for every few um of leg
+        # a leg's own current climbs on one track for every few um of a trimmed leg, or every
+        # UP_CURRENT of an untrimmed one, since its wiring adds to the leg's drop; the short
+        # stubs of an untrimmed leg take one track each
         width = leg.rows.right - leg.rows.left
-        count = 1 if tier.chains else max(1, int(width // UP_SPACING))
-        nets = ("leg",) if tier.chains else ("leg", "iout", "vcm")
-        for net in nets:
+        if tier.chains:
+            count = 1 + int(leg_current(leg) / UP_CURRENT)
+        else:
+            count = max(1, int(width // UP_SPACING))
+        for net in ("leg", "iout", "vcm"):
             stops = bus_stops(leg.buses, net)
-            for index in range(count):
-                low = leg.rows.left + width * index / count
-                high = leg.rows.left + width * (index + 1) / count
-                if net != "leg":
-                    low, high = max(tier.left, low - UP_REACH), min(tier.right, high + UP_REACH)
-                verticals.append(Vertical(leg.nets[net], on_grid(low + 0.2), on_grid(high - 0.2),
-                                          min(stops), None, stops=stops, bus=True))
-
-    # the untrimmed legs' tiers share one iout and one vcm track each
-    if tier.chains:
-        for net in ("iout", "vcm"):
-            stops = bus_stops(tier.legs[0].buses, net)
-            verticals.append(Vertical(net, tier.left + 0.2, tier.right - 0.2, min(stops), None, stops=stops, bus=True))
+            heights = bus_heights(leg.buses, net)
+            bottom = min(y - heights[y] / 2 for y in stops) - 0.1
+            top = None
+            tracks = count if net == "leg" or not tier.chains else 1
+            if net in ("iout", "vcm"):
+                band = tier.bands()[net]
+                bottom = min(bottom, band[0])
+                top = max([band[1]] + [y + heights[y] / 2 + 0.1 for y in stops])
+            low, high = leg_span(tier, leg)
+            for index in range(tracks):
+                # the pins keep the whole span, which their ordering needs, and so do the short legs' stubs
+                part = (high - low) / tracks
+                first, last = (low, high) if tier.chains or net == "leg" else (low + part * index,
+                                                                                 low + part * (index + 1))
+                wire = Vertical(leg.nets[net], on_grid(first + 0.2), on_grid(last - 0.2), bottom, top, stops=stops,
+                                bus=True, spans=bus_heights(leg.buses, net))
+                wire.band = tier.bands().get(net)
+                verticals.append(wire)
     return verticals
 
 
@@ -314,6 +360,15 @@ def stack(drawing, cell, x, y, top="met3", bottom="met1"):
     if high == 3:
         pad = R["via3.1"] / 2 + R["m4.3"]
         drawing.box(cell, "met4", x - pad, y - pad, x + pad, y + pad)
+
+
+def via_column(drawing, cell, x, low, high, via):
+    """As many vias as fit along a track between low and high, the metal below being that tall."""
+    size = R["via2.1a"] if via == "via2" else R["via3.1"]
+    border = R["via2.4"] if via == "via2" else R["m4.3"]
+    centres = mos.contact_row(low, high, size, R["via2.2"], border=border) or [on_grid((low + high) / 2)]
+    for y in centres:
+        drawing.box(cell, via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
 def vline(drawing, cell, x, low, high):
@@ -403,16 +458,64 @@ def draw_frame(drawing, cell, frame):
 
 
 def allocate_pins(verticals, order, grid, low, high, taken):
-    """Leg tracks first, each right of the one before, so the pins along the upper edge keep the array's order."""
+    """Leg tracks first, each right of the one before, so the pins along the upper edge keep the array's order.
+
+    The order narrows every window from both sides, and each pin then takes the track nearest the middle
+    of what is left, which spreads the pins over their legs instead of crowding the blocks' left ends.
+    """
     rank = {name: index for index, name in enumerate(order)}
     legs = sorted((wire for wire in verticals if wire.net in rank), key=lambda wire: (rank[wire.net], wire.x_low))
+    lows = [wire.x_low for wire in legs]
+    highs = [wire.x_high for wire in legs]
+    for index in range(1, len(legs)):
+        lows[index] = max(lows[index], lows[index - 1] + grid.pitch)
+    for index in range(len(legs) - 2, -1, -1):
+        highs[index] = min(highs[index], highs[index + 1] - grid.pitch)
     last = None
-    for wire in legs:
-        if last is not None:
-            wire.x_low = max(wire.x_low, on_grid(last + grid.pitch - 0.01))
-        taken = allocate([wire], grid, low, high, taken, leftmost=True)
+    for index, wire in enumerate(legs):
+        wire.x_low = lows[index] if last is None else max(lows[index], on_grid(last + grid.pitch - 0.01))
+        wire.x_high = max(wire.x_low, highs[index])
+        taken = allocate([wire], grid, low, high, taken, attempts=1)
         last = wire.x
     return taken
+
+
+def draw_spines(drawing, cell, blocks, interior):
+    """Each tier's iout and vcm bands run to met4 spines at the block edges, iout and vcm edges taking turns.
+
+    The iout spines meet in a bar under the tiers and the vcm spines in one over them, so no two
+    nets cross on met4. Returns both bars.
+    """
+    space = M4_SPACE
+    edges = [(on_grid(interior.left - space - SPINE), on_grid(interior.left - space))]
+    for before, after in zip(blocks, blocks[1:]):
+        edges.append((on_grid(before[0].reach + space), on_grid(after[0].left - space)))
+    edges.append((on_grid(interior.right + space), on_grid(interior.right + space + SPINE)))
+    nets = ["vcm" if index % 2 == 0 else "iout" for index in range(len(edges))]
+    bars = {"iout": (on_grid(interior.bottom - space - 1.5), on_grid(interior.bottom - space)),
+            "vcm": (on_grid(interior.top + space), on_grid(interior.top + space + 1.5))}
+
+    reach = {index: [] for index in range(len(edges))}
+    for index, tiers in enumerate(blocks):
+        for tier in tiers:
+            for net, (y0, y1) in tier.bands().items():
+                left = edges[index][0] if nets[index] == net else tier.left
+                right = edges[index + 1][1] if nets[index + 1] == net else max(tier.right, tier.reach)
+                drawing.box(cell, "met4", left, y0, right, y1)
+                for edge in (index, index + 1):
+                    if nets[edge] == net:
+                        reach[edge].append((y0, y1))
+    for index, (x0, x1) in enumerate(edges):
+        net = nets[index]
+        low, high = bars[net]
+        spans = reach[index] + [(low, high)]
+        drawing.box(cell, "met4", x0, min(y for y, _ in spans), x1, max(y for _, y in spans))
+    for net, (y0, y1) in bars.items():
+        xs = [x for (x0, x1), name in zip(edges, nets) if name == net for x in (x0, x1)]
+        drawing.box(cell, "met4", min(xs), y0, max(xs), y1)
+    return {net: (min(x for (x0, x1), name in zip(edges, nets) if name == net for x in (x0, x1)),
+                  max(x for (x0, x1), name in zip(edges, nets) if name == net for x in (x0, x1)), y0, y1)
+            for net, (y0, y1) in bars.items()}
 
 
 def draw(drawing, cell, bank):
@@ -422,10 +525,10 @@ def draw(drawing, cell, bank):
                         max(t.right for t in tiers) + 0.3, max(t.top for t in tiers))
     frame = Frame(interior)
     ptap, _ = draw_frame(drawing, cell, frame)
-
     verticals = []
     for tier in tiers:
-        verticals += draw_tier(drawing, cell, tier, interior.top)
+        verticals += draw_tier(drawing, cell, tier)
+    bars = draw_spines(drawing, cell, blocks, interior)
 
     # vcm buses of the leftmost tiers land on the ptap ring
     ring_x = on_grid(ptap.met1_sides[2].center().x)
@@ -456,7 +559,7 @@ def draw(drawing, cell, bank):
     allocate([wire for wire in verticals if wire.x is None], grid, low, high, taken)
 
     bottom = draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid)
-    draw_top(drawing, cell, bank, verticals, frame, bottom)
+    draw_top(drawing, cell, bank, verticals, frame, bottom, bars)
 
 
 def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
@@ -465,20 +568,24 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     down = {wire.net: wire for wire in verticals if wire.down}
     groups = []
     for block in blocks:
-        legs = sorted((leg for tier in block for leg in tier.legs), key=lambda leg: down[leg.nets["sel"]].x)
-        cells = driver_cells(legs)
-        xs = [down[leg.nets[net]].x for leg in legs for net in ("sel", "selb")]
+        # outputs in the same order as the tracks they feed, so no two nets cross in the channel
+        legs = [leg for tier in block for leg in tier.legs]
+        by_net = {cell.out: cell for cell in driver_cells(legs)}
+        nets = sorted(by_net, key=lambda net: down[net].x)
+        cells = [by_net[net] for net in nets]
+        xs = [down[net].x for net in nets]
         groups.append(place_drivers(cells, (min(xs) + max(xs)) / 2))
 
-    # the outer groups are wider than their blocks, so they are kept inside the frame
-    for cells, limit in ((groups[0], frame.well_outer.left), (groups[-1], frame.well_outer.right)):
-        left = min(c.p.diff.left for c in cells) - 0.4 - RING - 0.18
-        right = max(c.p.diff.right for c in cells) + 0.4 + RING + 0.18
+    # The outer groups are wider than their blocks. Their outputs rise through the channel, which
+    # runs beside the lower ends of the frame's rings, so the outputs stay inside the ptap ring.
+    inside = frame.ptap_inner
+    for cells in (groups[0], groups[-1]):
+        outputs = [next(x for net, x in c.n.columns if net == "y") for c in cells]
         steps = 0
-        if left < limit and cells is groups[0]:
-            steps = TRACKS.reaching(limit - left)
-        elif right > limit and cells is groups[-1]:
-            steps = -TRACKS.reaching(right - limit)
+        if min(outputs) < inside.left + 0.6:
+            steps = TRACKS.reaching(inside.left + 0.6 - min(outputs))
+        elif max(outputs) > inside.right - 0.6:
+            steps = -TRACKS.reaching(max(outputs) - inside.right + 0.6)
         if steps:
             shift_cells(cells, steps * TRACKS.pitch)
 
@@ -486,7 +593,7 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     vdd = [wire.x for wire in supplies if wire.net == "vdd"]
     for cells, direction in zip(groups, [1] + [1] * (len(groups) - 2) + [-1]):
         for _ in range(6):
-            codes = [logic.head_x(c.p.gates[0], logic.outward(c, 0)) for c in cells[::2]]
+            codes = [logic.head_x(c.p.gates[0], logic.outward(c, 0)) for c in cells if c.name.endswith("a")]
             if all(abs(x - code) >= TRACKS.pitch for x in vdd for code in codes):
                 break
             shift_cells(cells, direction * TRACKS.pitch)
@@ -577,7 +684,7 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     bottom = on_grid(min(r.outer.bottom for r in rings) - 0.4)
     codes = []
     for cells in groups:
-        for c in cells[::2]:
+        for c in (c for c in cells if c.name.endswith("a")):
             gate = c.p.gates[0]
             x = logic.head_x(gate, logic.outward(c, 0))
             y = on_grid(c.p.diff.top + mos.BAR_GAP + mos.BAR / 2)
@@ -586,36 +693,33 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     return {"bottom": bottom, "codes": codes, "rail": rail, "vdd": vdd_y, "left": left, "right": right}
 
 
-def draw_top(drawing, cell, bank, verticals, frame, below):
-    """iout and vcm trunks on met4, the up tracks, the outer vss ring and every pin."""
-    base = on_grid(frame.interior.top - 2 * TRUNK - R["m4.2"])
-    trunks = {"iout": (base, on_grid(base + TRUNK)), "vcm": (on_grid(base + TRUNK + R["m4.2"]),
-                                                           on_grid(base + 2 * TRUNK + R["m4.2"]))}
+def draw_top(drawing, cell, bank, verticals, frame, below, bars):
+    """The up tracks and the iout and vcm stubs, the outer vss ring and every pin."""
     left = min(frame.well_outer.left, below["left"])
     right = max(frame.well_outer.right, below["right"])
 
     # outer vss ring around everything drawn so far
-    inside = kdb.DBox(left - 0.2, below["bottom"], right + 0.2, max(frame.well_outer.top, trunks["vcm"][1]) + 0.2)
+    inside = kdb.DBox(left - 0.2, below["bottom"], right + 0.2, max(frame.well_outer.top, bars["vcm"][3]) + 0.2)
     ring = tap_ring(drawing, cell, inside, "ptap", RING)
     top_edge = on_grid(ring.outer.top)
-    for net, (y0, y1) in trunks.items():
-        drawing.box(cell, "met4", left, y0, right, y1)
-        middle = on_grid((left + right) / 2)
+    for net, (x0, x1, y0, y1) in bars.items():
+        middle = on_grid((x0 + x1) / 2)
         drawing.pin(cell, "met4", net, kdb.DBox(middle - 1.0, y0, middle + 1.0, y1))
 
+    stubs = ("iout", "vcm")
     for wire in verticals:
         if wire.down:
             continue
-        if wire.net in trunks:
-            y = on_grid(sum(trunks[wire.net]) / 2)
-            stack(drawing, cell, wire.x, y, top="met4", bottom="met3")
-            end = max(y, max(wire.stops)) + 0.2
+        if wire.net in stubs:
+            end = wire.y_high
+            via_column(drawing, cell, wire.x, wire.band[0], wire.band[1], "via3")
         else:
             end = top_edge
-        vline(drawing, cell, wire.x, wire.y_low - 0.2, end)
+        vline(drawing, cell, wire.x, wire.y_low, end)
         for stop in wire.stops:
-            stack(drawing, cell, wire.x, stop, bottom="met2")
-        if wire.net not in trunks:
+            height = wire.spans.get(stop, R["via2.1a"] + 2 * R["via2.4"])
+            via_column(drawing, cell, wire.x, stop - height / 2, stop + height / 2, "via2")
+        if wire.net not in stubs:
             half = TRACKS.width / 2
             drawing.pin(cell, "met3", wire.net, kdb.DBox(wire.x - half, end - PIN, wire.x + half, end))
 

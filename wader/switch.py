@@ -53,21 +53,20 @@ def check(leg):
 def islands(leg):
     """Contacts and gate roles of the chain island (None when S = 1) and the steering island.
 
-    The P chains run between alternate m and leg contacts. Steering pair j reads
-    iout, si, m, sv, vcm, and every second pair is its mirror image, so pairs
-    share their outer contacts. With S = 1 the steering node is the leg itself.
+    The P chains run between alternate m and leg contacts. The steering island is
+    mirror-symmetric about its middle contact: its left half holds the P fingers
+    to iout, its right half the P fingers to vcm, so iout and vcm contacts stand
+    in the same places on either side (P = 2 reads m, iout, m, vcm, m). With S = 1
+    the steering node is the leg itself.
     """
     node = "m" if leg.stack > 1 else "leg"
     chain = None
     if leg.stack > 1:
         contacts = ["m" if index % 2 == 0 else "leg" for index in range(leg.fingers + 1)]
         chain = (contacts, [["chain"] * (leg.stack - 1) for _ in range(leg.fingers)])
-    contacts = []
-    for index in range(2 * leg.fingers + 1):
-        if index % 2:
-            contacts.append(node)
-        else:
-            contacts.append("iout" if index % 4 == 0 else "vcm")
+    # the iout half ends on the middle node, and the vcm half is its mirror image
+    half = [node if (leg.fingers - index) % 2 == 0 else "iout" for index in range(leg.fingers + 1)]
+    contacts = half + ["vcm" if net == "iout" else net for net in half[::-1][1:]]
     roles = [[contacts[index] if contacts[index] != node else contacts[index + 1]]
              for index in range(len(contacts) - 1)]
     return {"chain": chain, "steer": (contacts, roles)}

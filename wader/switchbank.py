@@ -75,16 +75,17 @@ def side_tiers(legs, centre):
     return max(1, min(len(legs), round(ratio)))
 
 
-def deal(legs, tiers, pitch=0.63, spare=2):
+def deal(legs, tiers, pitch=0.63, spare=3):
     """Legs onto tiers, each tier in the array's order, with the shortest longest tier whose leg pins
     can still step right along the upper edge in the array's order.
 
     A depth-first search over the legs in order; a leg's pin must lie in its own span and keep
     `spare` tracks of it free for the leg's other wires.
     """
-    from .banklayout import TAP, TAP_SPACE
+    from .banklayout import TAP, TAP_SPACE, UP_CURRENT, leg_current
 
     lengths = [switch.plan(leg.leg).right for leg in legs]
+    counts = [1 + int(leg_current(leg) / UP_CURRENT) for leg in legs]
     best = {"width": float("inf"), "rows": None}
 
     def search(index, cursors, rows, last):
@@ -102,6 +103,7 @@ def deal(legs, tiers, pitch=0.63, spare=2):
             left = cursors[tier] + TAP + TAP_SPACE
             right = left + lengths[index]
             pin = left + 0.2 if last is None else max(left + 0.2, last + pitch)
+            pin += (counts[index] - 1) * pitch
             if pin > right - 0.2 - spare * pitch:
                 continue
             saved = cursors[tier]
@@ -114,7 +116,11 @@ def deal(legs, tiers, pitch=0.63, spare=2):
     search(0, [0.0] * tiers, [[] for _ in range(tiers)], None)
     if best["rows"] is None:
         raise BankError(f"no way to deal {len(legs)} legs onto {tiers} tiers with their pins in order")
-    return [row for row in best["rows"] if row]
+
+    # Which tier stands where does not change the pins' order, so the tiers with the most pin
+    # tracks go to the top, where those tracks are shortest.
+    rows = [row for row in best["rows"] if row]
+    return sorted(rows, key=lambda row: sum(counts[legs.index(leg)] for leg in row))
 
 
 def plan_bank(name="sw_bank", table=None, tiers=None):

@@ -19,18 +19,42 @@ class Vertical:
     stops: list = field(default_factory=list)      # heights that take a via
     down: bool = False       # runs down to the drivers
     bus: bool = False        # stops are on met2 buses, not on met1 bars
+    spans: dict = field(default_factory=dict)      # height of the metal at each stop, for rows of vias
     x: float = None
     track: int = None
 
 
-def allocate(verticals, tracks, low, high, taken=None, leftmost=False):
-    """Give every vertical a track in its window, tightest window first, nearest its middle or leftmost.
+def allocate(verticals, tracks, low, high, taken=None, leftmost=False, attempts=60):
+    """Give every vertical a track in its window; returns what is taken, so later calls can share the grid.
 
-    low and high stand in for open ends. taken holds (track, y_low, y_high) already used.
-    Returns the list of what is taken, so later calls can share the grid.
+    The first attempt places the longest wires first (first-fit decreasing), the second the
+    tightest windows first, and further attempts shuffle the order with fixed seeds. low and
+    high stand in for open ends. taken holds (track, y_low, y_high) already used.
     """
-    taken = list(taken or [])
-    order = sorted(verticals, key=lambda wire: (wire.x_high - wire.x_low, wire.x_low))
+    import random
+
+    def length(wire):
+        return (high if wire.y_high is None else wire.y_high) - (low if wire.y_low is None else wire.y_low)
+
+    orders = [sorted(verticals, key=lambda wire: (-round(length(wire), 3), wire.x_high - wire.x_low, wire.x_low)),
+              sorted(verticals, key=lambda wire: (wire.x_high - wire.x_low, wire.x_low))]
+    error = None
+    for attempt in range(max(1, attempts)):
+        if attempt < len(orders):
+            order = orders[attempt]
+        else:
+            order = list(orders[0])
+            random.Random(attempt).shuffle(order)
+        try:
+            return _place(order, tracks, low, high, list(taken or []), leftmost)
+        except TrackError as failure:
+            error = error or failure
+            for wire in verticals:
+                wire.x = wire.track = None
+    raise error
+
+
+def _place(order, tracks, low, high, taken, leftmost):
     for wire in order:
         bottom = low if wire.y_low is None else wire.y_low
         top = high if wire.y_high is None else wire.y_high
@@ -41,7 +65,9 @@ def allocate(verticals, tracks, low, high, taken=None, leftmost=False):
         middle = (wire.x_low + wire.x_high) / 2
         candidates = range(first, last + 1)
         if not leftmost:
-            candidates = sorted(candidates, key=lambda index: abs(tracks[index] - middle))
+            # a track that already holds a wire elsewhere goes first, so whole tracks stay free for long wires
+            used = {track for track, _, _ in taken}
+            candidates = sorted(candidates, key=lambda index: (index not in used, abs(tracks[index] - middle)))
         for index in candidates:
             if all(track != index or top + CLEARANCE <= y0 or bottom - CLEARANCE >= y1
                    for track, y0, y1 in taken):
