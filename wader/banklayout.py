@@ -19,7 +19,8 @@ RAIL = 0.32                             # as tall as a via1's met1 pad, which si
 RAIL_SPACE = R["m1.2"]
 TAP = R["licon.1"] + 2 * R["licon.7"]
 TAP_SPACE = R["difftap.3"]
-BLOCK_GAP = 1.9                         # n-well islands of neighbouring blocks, nwell.2a apart
+WELL_OVER = R["difftap.10"]              # n-well islands past their outer tap columns
+BLOCK_GAP = 1.65                        # n-well islands of neighbouring blocks, nwell.2a apart
 SET_PITCH = 6.0                         # strip height served by one set of four buses
 BUS_MIN = 0.3
 BUS_MAX = 1.5
@@ -40,6 +41,8 @@ TRACKS = Tracks(R["via2.1a"] + 2 * R["m3.4"], R["m3.2"])
 DRIVERS = {"n": ("nfet_01v8", 0.65, 0.15), "p": ("pfet_01v8", 1.0, 0.15)}
 PIN = 0.6
 GATE_BUS = 0.3
+GROUP_GAP = 7                           # tracks between driver groups, for their rings and nwell.2a
+MIN_SPAN = 6 * TRACKS.pitch + 0.4       # tap column to leg end, for sel, selb, leg, iout and vcm
 UP_SPACING = 5.0                        # leg width for each up track of leg, iout and vcm
 UP_CURRENT = 0.3e-6                     # and leg current, for the untrimmed legs
 UP_REACH = 3.0                          # iout and vcm buses run the whole tier, so their tracks may stray
@@ -116,7 +119,8 @@ def place_tier(tier, left):
         tier.taps.append(x)
         x = on_grid(x + TAP + TAP_SPACE)
         leg.rows = switch.plan(leg.leg, x)
-        x = on_grid(leg.rows.right + TAP_SPACE)
+        # a narrow leg gets room for the five tracks it lands, its buses running on over the gap
+        x = on_grid(max(leg.rows.right, tier.taps[-1] + MIN_SPAN) + TAP_SPACE)
     tier.taps.append(x)
     tier.right = on_grid(x + TAP)
 
@@ -205,8 +209,8 @@ def gate_bus(drawing, cell, bar, left, right):
 def leg_span(tier, leg):
     """x span of a leg's buses: from the tap column on its left, and the last leg to the tier's end."""
     index = tier.legs.index(leg)
-    right = max(tier.right, tier.reach) if index == len(tier.legs) - 1 else leg.rows.right
-    return tier.taps[index], right
+    right = max(tier.right, tier.reach) if index == len(tier.legs) - 1 else tier.taps[index + 1] - TAP_SPACE
+    return tier.taps[index], on_grid(right)
 
 
 def draw_leg(drawing, cell, tier, leg, nets):
@@ -293,7 +297,7 @@ def draw_tier(drawing, cell, tier):
     # n-well island of the pmos strip, one lvt marker over the tier
     well_bottom = on_grid(tier.n_y + tier.width_n + WELL_GAP / 2)
     well_top = on_grid(tier.p_y + tier.width_p + BAND + 0.07)
-    drawing.box(cell, "nwell", tier.left - 0.3, well_bottom, tier.right + 0.3, well_top)
+    drawing.box(cell, "nwell", tier.left - WELL_OVER, well_bottom, tier.right + WELL_OVER, well_top)
     grow = R["lvtn.4b"]
     drawing.box(cell, "lvtn", tier.left - grow, tier.n_y - BAND - grow, tier.right + grow,
                 tier.p_y + tier.width_p + BAND + grow)
@@ -393,20 +397,29 @@ def shift_cells(cells, dx):
         c.p, c.n = mos.shifted(c.p, dx), mos.shifted(c.n, dx)
 
 
-def place_drivers(cells, centre):
-    """Each inverter on its own slot, its output column on a met3 track, the group centred at x = centre."""
+def place_drivers(cells, targets, floor=None, compact=False):
+    """Each inverter's output column on a met3 track, as near the track it feeds as three tracks apart allow,
+    or all three tracks apart about their middle when compact, and none left of track `floor`; returns the
+    last track used."""
     slots = []
     for cell in cells:
         logic.plan([cell], [], 0.0, DRIVERS)
-        output = next(x for net, x in cell.n.columns if net == "y")
-        slots.append(output)
-    step = 3 * TRACKS.pitch
-    width = step * (len(cells) - 1)
-    first = TRACKS[TRACKS.reaching(centre - width / 2)]
-    for index, cell in enumerate(cells):
-        target = first + index * step
-        logic.plan([cell], [], on_grid(target - slots[index]), DRIVERS)
-    return cells
+        slots.append(next(x for net, x in cell.n.columns if net == "y"))
+    step = 3
+    wanted = [TRACKS.reaching(x - 1e-6) for x in targets]
+    if compact:
+        middle = (wanted[0] + wanted[-1]) // 2
+        wanted = [middle + step * (index - len(wanted) // 2) for index in range(len(wanted))]
+    placed = []
+    for index in wanted:
+        placed.append(index if not placed else max(index, placed[-1] + step))
+    # the overflow to the right is shared out to the left as well
+    shift = (sum(placed) - sum(wanted)) // len(placed)
+    if floor is not None:
+        shift = min(shift, placed[0] - floor)
+    for cell, slot, index in zip(cells, slots, placed):
+        logic.plan([cell], [], on_grid(TRACKS[index - shift] - slot), DRIVERS)
+    return placed[-1] - shift
 
 
 # the whole bank
@@ -521,8 +534,8 @@ def draw_spines(drawing, cell, blocks, interior):
 def draw(drawing, cell, bank):
     blocks = plan_blocks(bank, 0.0, 0.0)
     tiers = [tier for block in blocks for tier in block]
-    interior = kdb.DBox(min(t.left for t in tiers) - 0.3, min(t.bottom for t in tiers),
-                        max(t.right for t in tiers) + 0.3, max(t.top for t in tiers))
+    interior = kdb.DBox(min(t.left for t in tiers) - WELL_OVER, min(t.bottom for t in tiers),
+                        max(t.right for t in tiers) + WELL_OVER, max(t.top for t in tiers))
     frame = Frame(interior)
     ptap, _ = draw_frame(drawing, cell, frame)
     verticals = []
@@ -551,6 +564,13 @@ def draw(drawing, cell, bank):
             supplies.append(Vertical(net, left + 0.2, left + TAP + 2.0, None, max(stops) + 0.3, stops=stops,
                                      down=True))
 
+    # The drivers of a side block are wider than the block, so its down tracks lean towards the
+    # middle of the bank, where the drivers can spread out beneath them.
+    middle = interior.center().x
+    for wire in verticals:
+        if wire.down:
+            wire.pull = middle
+
     # tracks: the supplies first, then the tightest windows
     grid = TRACKS
     low, high = frame.well_outer.bottom - 40.0, frame.well_outer.top + 40.0
@@ -573,8 +593,10 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
         by_net = {cell.out: cell for cell in driver_cells(legs)}
         nets = sorted(by_net, key=lambda net: down[net].x)
         cells = [by_net[net] for net in nets]
-        xs = [down[net].x for net in nets]
-        groups.append(place_drivers(cells, (min(xs) + max(xs)) / 2))
+        middle = 0 < len(groups) < len(blocks) - 1
+        last = place_drivers(cells, [down[net].x for net in nets], None if not groups else last + GROUP_GAP,
+                             compact=middle)
+        groups.append(cells)
 
     # The outer groups are wider than their blocks. Their outputs rise through the channel, which
     # runs beside the lower ends of the frame's rings, so the outputs stay inside the ptap ring.
@@ -599,6 +621,20 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
             shift_cells(cells, direction * TRACKS.pitch)
         else:
             raise ValueError("drivers: no place for the code tracks clear of the vdd supply tracks")
+
+    # the shifts above may push a group onto its neighbour, which then steps aside to the left
+    def outputs_of(cells):
+        return [next(x for net, x in c.n.columns if net == "y") for c in cells]
+
+    for index in range(len(groups) - 1, 0, -1):
+        gap = min(outputs_of(groups[index])) - max(outputs_of(groups[index - 1]))
+        if gap < GROUP_GAP * TRACKS.pitch - 1e-6:
+            steps = TRACKS.reaching(GROUP_GAP * TRACKS.pitch - gap - 1e-6)
+            shift_cells(groups[index - 1], -steps * TRACKS.pitch)
+            codes = [logic.head_x(c.p.gates[0], logic.outward(c, 0)) for c in groups[index - 1]
+                     if c.name.endswith("a")]
+            if any(abs(x - code) < TRACKS.pitch for x in vdd for code in codes):
+                raise ValueError("drivers: the groups do not fit side by side with their code tracks clear")
 
     # channel pins
     upper = []

@@ -20,6 +20,7 @@ class Vertical:
     down: bool = False       # runs down to the drivers
     bus: bool = False        # stops are on met2 buses, not on met1 bars
     spans: dict = field(default_factory=dict)      # height of the metal at each stop, for rows of vias
+    pull: float = None       # the x the wire would rather sit near; the middle of its window by default
     x: float = None
     track: int = None
 
@@ -62,7 +63,7 @@ def _place(order, tracks, low, high, taken, leftmost):
         last = int((wire.x_high - tracks.origin) // tracks.pitch + 1e-9)
         if last < first:
             raise TrackError(f"{wire.net}: no track fits between x = {wire.x_low:g} and {wire.x_high:g} um")
-        middle = (wire.x_low + wire.x_high) / 2
+        middle = (wire.x_low + wire.x_high) / 2 if wire.pull is None else wire.pull
         candidates = range(first, last + 1)
         if not leftmost:
             # a track that already holds a wire elsewhere goes first, so whole tracks stay free for long wires
