@@ -225,3 +225,13 @@ def test_table_legs_build_alone(name, tmp_path):
     assert cli.main(["prim", "switch", "--leg", name, "-o", str(out)]) == 0
     for suffix in (".gds", ".spice", ".json"):
         assert (out / f"{name}{suffix}").stat().st_size > 0
+
+
+def test_a_pair_of_inverters_shares_its_supply_contact():
+    from wader import logic
+
+    assert logic.contacts("pair", 2) == (["ya", "vdd", "yb"], ["ya", "vss", "yb"])
+    with pytest.raises(ValueError, match="two inputs"):
+        logic.contacts("pair", 3)
+    cell = logic.Cell("d", "pair", ["code", "selb"], ["selb", "sel"])
+    assert [cell.output(name) for name in ("ya", "yb", "vdd", "y")] == ["selb", "sel", None, None]

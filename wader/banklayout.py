@@ -10,7 +10,7 @@ from .layout import on_grid
 from .placement import Tracks
 from .router import draw as draw_routing, route
 from .tech import RULES as R
-from .tracks import Vertical, allocate
+from .tracks import Vertical, allocate, allocate_pairs
 
 HALF_VIA1 = R["via.1a"] / 2
 BAND = mos.BAR_GAP + mos.BAR            # diffusion edge to the far edge of a gate comb
@@ -41,8 +41,11 @@ TRACKS = Tracks(R["via2.1a"] + 2 * R["m3.4"], R["m3.2"])
 DRIVERS = {"n": ("nfet_01v8", 0.65, 0.15), "p": ("pfet_01v8", 1.0, 0.15)}
 PIN = 0.6
 GATE_BUS = 0.3
-GROUP_GAP = 7                           # tracks between driver groups, for their rings and nwell.2a
-MIN_SPAN = 6 * TRACKS.pitch + 0.4       # tap column to leg end, for sel, selb, leg, iout and vcm
+GROUP_GAP = 8                           # tracks between driver groups, for their rings and nwell.2a
+PAIR_TRACKS = 3                         # a pair's two outputs, 1.84 um apart, sit near tracks this far apart
+PAIR_PITCH = 4                          # tracks between neighbouring pairs' left outputs
+PAIR_WIDTH = 1.84                       # a pair's left output to its right one
+MIN_SPAN = 5 * TRACKS.pitch + 0.45      # tap column to leg end, for sel, selb, leg, iout and vcm
 UP_SPACING = 5.0                        # leg width for each up track of leg, iout and vcm
 UP_CURRENT = 0.3e-6                     # and leg current, for the untrimmed legs
 UP_REACH = 3.0                          # iout and vcm buses run the whole tier, so their tracks may stray
@@ -382,14 +385,26 @@ def vline(drawing, cell, x, low, high):
 
 # drivers
 
-def driver_cells(legs):
-    """Two inverters a leg, code to selb and selb to sel, in the order given."""
+def driver_cells(legs, down):
+    """A pair of inverters a leg, code to selb and selb to sel, its outputs in the order of their tracks."""
     cells = []
     for leg in legs:
         nets = leg.nets
-        cells.append(logic.Cell(f"{leg.name}a", "inv", [nets["code"]], nets["selb"]))
-        cells.append(logic.Cell(f"{leg.name}b", "inv", [nets["selb"]], nets["sel"]))
+        if down[nets["selb"]].x <= down[nets["sel"]].x:
+            cells.append(logic.Cell(leg.name, "pair", [nets["code"], nets["selb"]], [nets["selb"], nets["sel"]]))
+        else:
+            cells.append(logic.Cell(leg.name, "pair", [nets["selb"], nets["code"]], [nets["sel"], nets["selb"]]))
     return cells
+
+
+def code_head(cell):
+    """x of the pmos head of the input that a pair takes from its code pin."""
+    index = next(index for index, net in enumerate(cell.inputs) if not net.startswith("sel"))
+    return logic.head_x(cell.p.gates[index], logic.outward(cell, index))
+
+
+def left_output(cell):
+    return next(x for net, x in cell.n.columns if net == "ya")
 
 
 def shift_cells(cells, dx):
@@ -397,29 +412,39 @@ def shift_cells(cells, dx):
         c.p, c.n = mos.shifted(c.p, dx), mos.shifted(c.n, dx)
 
 
-def place_drivers(cells, targets, floor=None, compact=False):
-    """Each inverter's output column on a met3 track, as near the track it feeds as three tracks apart allow,
-    or all three tracks apart about their middle when compact, and none left of track `floor`; returns the
-    last track used."""
-    slots = []
+def place_row(cells, targets, left, right, blocked):
+    """Pairs in one row, each left output on the track nearest its target, PAIR_PITCH tracks apart at least,
+    every output between left and right, and no code head within a track of an x in blocked."""
+    offsets = []
     for cell in cells:
         logic.plan([cell], [], 0.0, DRIVERS)
-        slots.append(next(x for net, x in cell.n.columns if net == "y"))
-    step = 3
+        offsets.append((left_output(cell), code_head(cell) - left_output(cell)))
+    first = TRACKS.reaching(left)
+    last = int((right - PAIR_WIDTH - TRACKS.origin) // TRACKS.pitch)
     wanted = [TRACKS.reaching(x - 1e-6) for x in targets]
-    if compact:
-        middle = (wanted[0] + wanted[-1]) // 2
-        wanted = [middle + step * (index - len(wanted) // 2) for index in range(len(wanted))]
-    placed = []
-    for index in wanted:
-        placed.append(index if not placed else max(index, placed[-1] + step))
-    # the overflow to the right is shared out to the left as well
-    shift = (sum(placed) - sum(wanted)) // len(placed)
-    if floor is not None:
-        shift = min(shift, placed[0] - floor)
-    for cell, slot, index in zip(cells, slots, placed):
-        logic.plan([cell], [], on_grid(TRACKS[index - shift] - slot), DRIVERS)
-    return placed[-1] - shift
+
+    def sweep(floor):
+        placed = []
+        for index, (target, (_, code)) in enumerate(zip(wanted, offsets)):
+            track = max(target, floor if not placed else placed[-1] + PAIR_PITCH)
+            while any(abs(TRACKS[track] + code - x) < TRACKS.pitch for x in blocked):
+                track += 1
+            placed.append(track)
+        return placed
+
+    placed = sweep(first)
+    for _ in range(len(cells)):
+        if placed[-1] <= last:
+            break
+        # room is short on the right: start further left, as far as the row's left end allows
+        excess = placed[-1] - last
+        moved = [max(first, track - excess) for track in placed]
+        wanted[:] = moved
+        placed = sweep(first)
+    if placed[-1] > last:
+        raise ValueError(f"drivers: {len(cells)} pairs of inverters do not fit under the bank")
+    for cell, (slot, _), track in zip(cells, offsets, placed):
+        logic.plan([cell], [], on_grid(TRACKS[track] - slot), DRIVERS)
 
 
 # the whole bank
@@ -576,6 +601,10 @@ def draw(drawing, cell, bank):
     low, high = frame.well_outer.bottom - 40.0, frame.well_outer.top + 40.0
     taken = allocate(supplies, grid, low, high)
     taken = allocate_pins(verticals, bank.order, grid, low, high, taken)
+    # each leg's sel and selb three tracks apart, as the outputs of its pair of inverters stand
+    down = {wire.net: wire for wire in verticals if wire.down}
+    pairs = [(down[leg.nets["sel"]], down[leg.nets["selb"]]) for leg in bank.legs]
+    taken = allocate_pairs(pairs, grid, low, high, taken, offset=PAIR_TRACKS)
     allocate([wire for wire in verticals if wire.x is None], grid, low, high, taken)
 
     bottom = draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid)
@@ -586,55 +615,14 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     """Driver groups under each block, the channel to the tracks, and the vss and vdd rails; returns the bottom."""
     half = logic.BRANCH / 2
     down = {wire.net: wire for wire in verticals if wire.down}
-    groups = []
-    for block in blocks:
-        # outputs in the same order as the tracks they feed, so no two nets cross in the channel
-        legs = [leg for tier in block for leg in tier.legs]
-        by_net = {cell.out: cell for cell in driver_cells(legs)}
-        nets = sorted(by_net, key=lambda net: down[net].x)
-        cells = [by_net[net] for net in nets]
-        middle = 0 < len(groups) < len(blocks) - 1
-        last = place_drivers(cells, [down[net].x for net in nets], None if not groups else last + GROUP_GAP,
-                             compact=middle)
-        groups.append(cells)
-
-    # The outer groups are wider than their blocks. Their outputs rise through the channel, which
-    # runs beside the lower ends of the frame's rings, so the outputs stay inside the ptap ring.
-    inside = frame.ptap_inner
-    for cells in (groups[0], groups[-1]):
-        outputs = [next(x for net, x in c.n.columns if net == "y") for c in cells]
-        steps = 0
-        if min(outputs) < inside.left + 0.6:
-            steps = TRACKS.reaching(inside.left + 0.6 - min(outputs))
-        elif max(outputs) > inside.right - 0.6:
-            steps = -TRACKS.reaching(max(outputs) - inside.right + 0.6)
-        if steps:
-            shift_cells(cells, steps * TRACKS.pitch)
-
-    # code tracks must keep clear of the vdd supply tracks that pass down beside them
+    # one row of pairs under the whole bank, in the order of their tracks, so no two nets cross in the
+    # channel; the outputs stay inside the ptap ring, beside whose lower ends the channel runs
+    legs = [leg for block in blocks for tier in block for leg in tier.legs]
+    cells = sorted(driver_cells(legs, down), key=lambda cell: down[cell.out[0]].x)
     vdd = [wire.x for wire in supplies if wire.net == "vdd"]
-    for cells, direction in zip(groups, [1] + [1] * (len(groups) - 2) + [-1]):
-        for _ in range(6):
-            codes = [logic.head_x(c.p.gates[0], logic.outward(c, 0)) for c in cells if c.name.endswith("a")]
-            if all(abs(x - code) >= TRACKS.pitch for x in vdd for code in codes):
-                break
-            shift_cells(cells, direction * TRACKS.pitch)
-        else:
-            raise ValueError("drivers: no place for the code tracks clear of the vdd supply tracks")
-
-    # the shifts above may push a group onto its neighbour, which then steps aside to the left
-    def outputs_of(cells):
-        return [next(x for net, x in c.n.columns if net == "y") for c in cells]
-
-    for index in range(len(groups) - 1, 0, -1):
-        gap = min(outputs_of(groups[index])) - max(outputs_of(groups[index - 1]))
-        if gap < GROUP_GAP * TRACKS.pitch - 1e-6:
-            steps = TRACKS.reaching(GROUP_GAP * TRACKS.pitch - gap - 1e-6)
-            shift_cells(groups[index - 1], -steps * TRACKS.pitch)
-            codes = [logic.head_x(c.p.gates[0], logic.outward(c, 0)) for c in groups[index - 1]
-                     if c.name.endswith("a")]
-            if any(abs(x - code) < TRACKS.pitch for x in vdd for code in codes):
-                raise ValueError("drivers: the groups do not fit side by side with their code tracks clear")
+    inside = frame.ptap_inner
+    place_row(cells, [down[cell.out[0]].x for cell in cells], inside.left + 0.6, inside.right - 0.6, vdd)
+    groups = [cells]
 
     # channel pins
     upper = []
@@ -642,10 +630,12 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     for cells in groups:
         _, found = logic.pins(cells)
         outputs.update(found)
+    # a pair's outputs are 1.84 um apart, so each rises to the track nearest it and jogs across
+    pins = {net: TRACKS[round((x - TRACKS.origin) / TRACKS.pitch)] for net, x in outputs.items()}
     for wire in verticals:
         if wire.down:
             upper.append((wire.net, wire.x, "top"))
-            upper.append((wire.net, outputs[wire.net], "bottom"))
+            upper.append((wire.net, pins[wire.net], "bottom"))
 
     # heights from the deep n-well down
     channel_top = on_grid(frame.interior.bottom - 0.9)
@@ -678,9 +668,13 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
         rings.append(ring)
         draw_routing(drawing, cell, route(logic.channel(middle, middle_bottom, middle_top)))
         logic.supplies(drawing, cell, cells, ring.outer.bottom + 0.1, rail)
+        jog = on_grid(channel_bottom - 0.35)
         for c in cells:
-            x = outputs[c.out]
-            drawing.box(cell, "met1", x - half, c.n.diff.center().y, x + half, channel_bottom)
+            for net in c.out:
+                x, pin = outputs[net], pins[net]
+                drawing.box(cell, "met1", x - half, c.n.diff.center().y, x + half, jog + half)
+                drawing.box(cell, "met1", min(x, pin) - half, jog - half, max(x, pin) + half, jog + half)
+                drawing.box(cell, "met1", pin - half, jog - half, pin + half, channel_bottom)
     draw_routing(drawing, cell, route(logic.channel(upper, channel_bottom, channel_top)))
 
     # down tracks end in the channel's top edge
@@ -720,12 +714,11 @@ def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
     bottom = on_grid(min(r.outer.bottom for r in rings) - 0.4)
     codes = []
     for cells in groups:
-        for c in (c for c in cells if c.name.endswith("a")):
-            gate = c.p.gates[0]
-            x = logic.head_x(gate, logic.outward(c, 0))
+        for c in cells:
+            x = code_head(c)
             y = on_grid(c.p.diff.top + mos.BAR_GAP + mos.BAR / 2)
             stack(drawing, cell, x, y)
-            codes.append((c.inputs[0], x, y))
+            codes.append((next(net for net in c.inputs if not net.startswith("sel")), x, y))
     return {"bottom": bottom, "codes": codes, "rail": rail, "vdd": vdd_y, "left": left, "right": right}
 
 

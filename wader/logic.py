@@ -19,11 +19,19 @@ BRANCH = TRACK_WIDTH["met1"]          # met1 brought to a channel edge, as wide 
 @dataclass
 class Cell:
     name: str
-    kind: str                 # inv, nand or nor
+    kind: str                 # inv, nand, nor, or pair (two inverters sharing their supply contact)
     inputs: list
-    out: str
+    out: object               # the output net; a pair has one for each input
     p: mos.Row = None
     n: mos.Row = None
+
+    def output(self, column):
+        """Net of an output column (y, or ya and yb in a pair), None for any other column."""
+        if column == "y":
+            return self.out
+        if self.kind == "pair" and column in ("ya", "yb"):
+            return self.out[0 if column == "ya" else 1]
+        return None
 
 
 def contacts(kind, count):
@@ -32,12 +40,16 @@ def contacts(kind, count):
     inner = [f"m{index}" for index in range(1, count)]
     if kind == "inv":
         return ["vdd", "y"], ["vss", "y"]
+    if kind == "pair":
+        if count != 2:
+            raise ValueError(f"a pair of inverters takes two inputs, not {count}")
+        return ["ya", "vdd", "yb"], ["ya", "vss", "yb"]
     if kind == "nand":
         return alternate("y", "vdd"), ["y"] + inner + ["vss"]
     if kind == "nor":
         # an odd count starts on vss, so both heads of every input can turn away from the outputs
         return ["vdd"] + inner + ["y"], alternate("y", "vss") if count % 2 == 0 else alternate("vss", "y")
-    raise ValueError(f"unknown gate '{kind}', allowed: inv, nand, nor")
+    raise ValueError(f"unknown gate '{kind}', allowed: inv, nand, nor, pair")
 
 
 def lifted(row, y):
@@ -74,9 +86,9 @@ def outward(cell, index):
     allowed = {-1, 1}
     for row in (cell.p, cell.n):
         left, right = row.columns[index][0], row.columns[index + 1][0]
-        if left == "y":
+        if cell.output(left):
             allowed.discard(-1)
-        if right == "y":
+        if cell.output(right):
             allowed.discard(1)
     if not allowed:
         raise ValueError(f"gate {cell.name}: input {index} has outputs on both sides")
@@ -94,8 +106,10 @@ def pins(cells):
         for index, name in enumerate(cell.inputs):
             middle.append((name, head_x(cell.p.gates[index], outward(cell, index)), "both"))
         for row, side in ((cell.p, "bottom"), (cell.n, "top")):
-            middle += [(cell.out, x, side) for name, x in row.columns if name == "y"]
-        outputs[cell.out] = next(x for name, x in cell.n.columns if name == "y")
+            middle += [(cell.output(name), x, side) for name, x in row.columns if cell.output(name)]
+        for name, x in cell.n.columns:
+            if cell.output(name):
+                outputs[cell.output(name)] = x
     return middle, outputs
 
 
@@ -119,10 +133,10 @@ def draw(drawing, top, cells, p_y, n_y, middle_bottom, middle_top):
             bar, _ = mos.gate_comb(drawing, top, cell.n, [cell.n.gates[index]], above=False, outward=side)
             drawing.box(top, "met1", x - half, middle_top, x + half, bar.center().y)
         for name, x in cell.p.columns:
-            if name == "y":
+            if cell.output(name):
                 drawing.box(top, "met1", x - half, cell.p.diff.center().y, x + half, middle_bottom)
         for name, x in cell.n.columns:
-            if name == "y":
+            if cell.output(name):
                 drawing.box(top, "met1", x - half, middle_top, x + half, cell.n.diff.center().y)
 
 

@@ -92,3 +92,36 @@ def pitch_order_fits(windows, pitch=0.63, margin=0.2, spare=2):
             return False
         last = x
     return True
+
+
+def allocate_pairs(pairs, tracks, low, high, taken, offset=3):
+    """Give each pair of wires two tracks `offset` apart (either way round) where both are free.
+
+    A pair with no such place is left unplaced, for allocate to take as two wires. Returns what is taken.
+    """
+    taken = list(taken)
+
+    def free(index, wire):
+        bottom = low if wire.y_low is None else wire.y_low
+        top = high if wire.y_high is None else wire.y_high
+        return all(track != index or top + CLEARANCE <= y0 or bottom - CLEARANCE >= y1 for track, y0, y1 in taken)
+
+    def span(wire):
+        return tracks.reaching(wire.x_low), int((wire.x_high - tracks.origin) // tracks.pitch + 1e-9)
+
+    for first_wire, second_wire in sorted(pairs, key=lambda pair: pair[0].x_high - pair[0].x_low):
+        low_a, high_a = span(first_wire)
+        low_b, high_b = span(second_wire)
+        pull = first_wire.pull if first_wire.pull is not None else (first_wire.x_low + first_wire.x_high) / 2
+        for index in sorted(range(low_a, high_a + 1), key=lambda k: abs(tracks[k] - pull)):
+            other = next((index + step for step in (offset, -offset)
+                          if low_b <= index + step <= high_b and free(index, first_wire)
+                          and free(index + step, second_wire)), None)
+            if other is None:
+                continue
+            for wire, track in ((first_wire, index), (second_wire, other)):
+                wire.track, wire.x = track, tracks[track]
+                taken.append((track, low if wire.y_low is None else wire.y_low,
+                              high if wire.y_high is None else wire.y_high))
+            break
+    return taken
