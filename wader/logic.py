@@ -27,11 +27,9 @@ class Cell:
 
     def output(self, column):
         """Net of an output column (y, or ya and yb in a pair), None for any other column."""
-        if column == "y":
-            return self.out
-        if self.kind == "pair" and column in ("ya", "yb"):
-            return self.out[0 if column == "ya" else 1]
-        return None
+        if self.kind == "pair":
+            return self.out[0 if column == "ya" else 1] if column in ("ya", "yb") else None
+        return self.out if column == "y" else None
 
 
 def contacts(kind, count):
