@@ -335,8 +335,10 @@ is not built yet and at its open item on the pending list.
        of the trim row did not show it.
      - major
      - The switch drop bench sets its own tolerances (KLU, reltol 1e-6,
-       abstol 1e-15, vntol 1e-9). The trim bench's part belongs to the trim
-       bank issue.
+       abstol 1e-11, vntol 1e-7). A tighter abstol left Newton crawling on
+       the tenths of a nA that the two ladders' currents leave in the shared
+       summing source, once wire resistance was in the netlist. The trim
+       bench's part belongs to the trim bank issue.
      - ``tests/test_switch_drop.py`` holds the bench's drops under tenfold
        tighter tolerances and from another start.
    * - 30
