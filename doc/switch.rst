@@ -557,7 +557,7 @@ switches therefore share one deep n-well, which is on vcm for both.
 Tiers and blocks
 ~~~~~~~~~~~~~~~~
 
-The legs stand in three blocks side by side, 1.9 µm apart. The centre block is
+The legs stand in three blocks side by side, 1.65 µm apart. The centre block is
 one tall tier with the eight trimmed legs ``la8 la9 la10 la11 lb11 lb10 lb9
 lb8``, which is the middle of the array's order. The left and right blocks are
 stacks of short tiers that hold the untrimmed legs of the two ends of the
@@ -571,21 +571,28 @@ Every tier keeps its legs in the array's order from left to right, and the
 search takes the deal with the shortest longest tier in which the leg pins can
 still step right by one track pitch along the upper edge in the array's order,
 each pin within its own leg and with two tracks of that leg left free for its
-other wires. With this leg table the left block holds ``lat lb3`` in its lowest
-tier, then ``lb0 lb5``, ``lb1 la7``, ``lb2 lb4`` and ``la6`` alone at the top,
-and the right block holds ``lb7 la1``, ``lb6``, ``la5 lbt``, ``la4 la0`` and
-``la3 la2`` from the bottom up.
+other wires. Which tier stands where does not change the order of the pins, so
+the tiers with the most leg tracks go to the top, where those tracks are
+shortest. With this leg table the left block holds ``lb2`` in its lowest tier,
+then ``lat lb5``, ``lb3 lb4``, ``lb1 la6`` and ``lb0 la7`` at the top, and the
+right block holds ``lb6``, ``la5 lbt``, ``la4 la0``, ``la3 la2`` and ``lb7
+la1`` from the bottom up.
 
 A tier is one NMOS strip with one PMOS strip above it, 1.7 µm apart, and the
 legs of a tier share one finger. In each strip a leg has a chain island (when
 S > 1) left of a steering island, each a single diffusion strip. The chain
 island alternates contacts between ``m`` and the leg, with S - 1 gates in
 series between two contacts, so neighbouring chains share their contacts. The
-steering island reads iout, si, m, sv, vcm, where si and sv are the gates that
-steer to iout and to vcm, and every second pair is its mirror image, so two
-pairs share their outer contact. Both steering fingers of a pair therefore see
-the same surroundings, and a leg carries the same current whichever way it is
-steered.
+steering island is mirror-symmetric about its middle contact, which is ``m``:
+its left half holds the P gates that steer to iout (si), its right half the P
+gates that steer to vcm (sv). ``b3`` (P = 2) reads m, si, iout, si, m, sv, vcm,
+sv, m. Every iout contact then has a vcm contact in its mirror place, so a leg
+carries the same current whichever way it is steered, also in Magic's
+extraction, which gives a contact column at the end of an island another
+resistance to its device than one shared by two gates. An earlier order, iout,
+si, m, sv, vcm with every second pair mirrored, put the iout contacts of the
+trimmed legs at the island ends and read 46 µV more toward iout than toward vcm
+on the extracted ``b8`` at ss and -20 °C.
 
 The steering gates of a side are tied by a poly comb, and every strip has its
 sel comb above it and its selb comb below it. The chain gates have their own
@@ -602,8 +609,8 @@ need every n-diffusion within 15 µm of a p-tap (LU.2, and LU.2.1 inside a deep
 n-well) and every p-diffusion within 15 µm of an n-tap (LU.3). The KLayout deck
 has no such rule. Every strip therefore has a tap column before each leg and
 after the last one, ptap on vcm in the NMOS strips and ntap on vcm in the PMOS
-strips, each joined to the vcm bus above it. Under the drivers a ptap strip
-runs beneath their vss rail.
+strips, each joined to the vcm bus of the leg to its right. Under the drivers a
+ptap strip runs beneath their vss rail.
 
 Frame
 ~~~~~
@@ -619,36 +626,47 @@ Wiring
 ~~~~~~
 
 Met2 buses run along every strip in sets of four, iout, vcm, leg and m, one set
-for every 6 µm of strip height and at least one. The iout and vcm buses run the
-whole tier, and the leg and m buses run along each leg and land on its
-contacts. Two more met2 buses run along each leg over its sel and selb combs,
-so a track anywhere above the leg can land on them.
+for every 6 µm of strip height and at least one. Every bus belongs to one leg
+and runs from the tap column on its left to the next one, so no two legs share
+a piece of wire before the met4 below. Two more met2 buses run along each leg
+over its sel and selb combs, so a track anywhere above the leg can land on them.
+The first bank ran iout and vcm along whole tiers, and each leg's drop then
+followed the currents of its neighbours: ``la1``, which shares a tier with
+``lb7``, read 9.4 µV low at ss and -20 °C, and ``switch_spread`` came to
+30.3 µV on the extracted bank.
 
 The vertical wiring is met3 on one grid of tracks 0.33 µm wide at a pitch of
 0.63 µm. Every vertical has a window in x, and ``wader/tracks.py`` gives each
 one a free track inside its window. The supplies of the chain rails are placed
 first, then the leg tracks in the array's order, each right of the one before,
-so the leg pins stand along the upper edge in that order, and then the rest,
-tightest window first. Each leg has one track each for sel and selb down to its
-drivers. An untrimmed leg has one leg track up to its pin, and its tier shares
-one iout and one vcm track. A trimmed leg has a leg, an iout and a vcm track
-for every 5 µm of its width. The iout and vcm tracks end on two met4 trunks,
-2 µm wide, which run across the cell over the top tier.
+so the leg pins stand along the upper edge in that order, then each leg's sel
+and selb tracks three tracks apart, as its drivers' outputs stand, and then
+the rest, longest first. A leg's iout and vcm buses rise on short stubs to two
+met4 bands over its own tier, iout along the tier's lower edge and vcm along
+its upper edge, 4 µm wide over the short tiers and 12 µm over the tall one. The
+bands end on met4 spines in the gaps between the blocks and at the outer edges
+of the frame, iout and vcm spines taking turns, and the iout spines meet in a
+bar under the tiers and the vcm spines in a bar over them, so no two nets cross
+on met4. The leg's own current climbs to its pin on one track for every 0.3 µA
+of an untrimmed leg (``b6`` takes two, ``b7`` three) and for every 5 µm of a
+trimmed one, because that wire adds to the leg's drop. Vias go in columns along
+each track, as many as the metal below is tall.
 
 Driver rows
 ~~~~~~~~~~~
 
-The drivers stand below the deep n-well in three groups, one under each block.
-Each inverter has its own slot, with its output column on a met3 track, and the
-groups are centred under the sel and selb tracks of their legs. A channel of
-the router joins the driver outputs to the ends of those tracks, running over
-the lower sides of the frame rings. The driver n-wells keep at least 4.5 µm
-from the deep n-well (nwell.7), and each sits inside an ntap ring on vdd. The
-outer groups are wider than their blocks, so they are shifted by whole track
-pitches to stay within the frame, and every group is moved until its code
-tracks keep a pitch clear of the vdd tracks that pass down beside them. The
-code inputs come up on met3 from the lower edge to the first inverter of each
-leg.
+The drivers stand below the deep n-well in one row under the whole bank. A
+leg's two inverters are drawn as one pair that shares its supply contact, so
+its strips read selb, the gate from code, vdd, the gate from selb, sel (or the
+mirror image), 2.13 µm wide. Each pair stands under its leg's sel and selb
+tracks, its outputs rising to the tracks nearest them, and the pairs keep four
+tracks apart and clear of the vdd tracks that pass down beside them. A channel
+of the router joins the outputs to the ends of the tracks, running over the
+lower sides of the frame rings. The row's n-well keeps 4.5 µm from the deep
+n-well (nwell.7) and sits inside one ntap ring on vdd. The code inputs come up
+on met3 from the lower edge to the gate that takes them. The first row of
+single inverters, three groups of them at 1.89 µm a slot, was wider than the
+side blocks, and its channel took 5.2 µm.
 
 Ports
 ~~~~~
@@ -666,10 +684,10 @@ Ports
      - met3, upper edge
      - leg nodes of ladder B
    * - ``iout``
-     - met4 trunk
+     - met4, bar under the tiers
      - takes the current of every leg whose code is high
    * - ``vcm``
-     - met4 trunk
+     - met4, bar over the tiers
      - takes the current of every leg whose code is low, and the body of
        every switch device
    * - ``da0`` to ``da11``, ``ta``

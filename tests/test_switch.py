@@ -169,16 +169,24 @@ def test_single_leg_cell_has_the_table_leg(tmp_path):
 # command line
 
 BAD = {
-    "--dev": "--dev pfet_01v8_hvt,nfet_01v8_lvt",
-    "--length-p": "--length-p 0.3",
-    "--kit": "--kit nokit",
+    ("switchbank", "--dev"): "--dev pfet_01v8_hvt,nfet_01v8_lvt",
+    ("switchbank", "--length-p"): "--length-p 0.3",
+    ("switchbank", "--kit"): "--kit nokit",
+    ("switch", "--length-p"): "--fingers 1 --stack 1 --width 4 --length-p 0.3",
+    ("switch", "--length-n"): "--fingers 1 --stack 1 --width 4 --length-n 0.15",
+    ("switch", "--fingers"): "--fingers 0 --stack 1 --width 4",
+    ("switch", "--stack"): "--fingers 1 --stack 0 --width 4",
+    ("switch", "--dev"): "--dev pfet_01v8_hvt,nfet_01v8_lvt --fingers 1 --stack 1 --width 4",
+    ("switch", "--kit"): "--fingers 1 --stack 1 --width 4 --kit nokit",
+    ("switch", "--width"): "--fingers 1 --stack 1 --width 0.3",
+    ("switch", "--leg"): "--leg b12",
 }
 
 
-@pytest.mark.parametrize("option", sorted(BAD))
-def test_bad_bank_input(option, tmp_path, capsys):
+@pytest.mark.parametrize("command, option", sorted(BAD))
+def test_bad_input(command, option, tmp_path, capsys):
     out = tmp_path / "bad"
-    code = cli.main(shlex.split(f"prim switchbank {BAD[option]} -o {out}"))
+    code = cli.main(shlex.split(f"prim {command} {BAD[(command, option)]} -o {out}"))
     message = capsys.readouterr().err.strip()
     assert code == 2
     assert len(message.splitlines()) == 1
@@ -194,29 +202,6 @@ def test_bank_output_that_cannot_be_written(out, tmp_path, capsys, monkeypatch):
     message = capsys.readouterr().err.strip()
     assert len(message.splitlines()) == 1 and "-o" in message
     assert (tmp_path / "taken").read_text() == "not a folder\n"
-
-
-SWITCH_BAD = {
-    "--length-p": "--fingers 1 --stack 1 --width 4 --length-p 0.3",
-    "--length-n": "--fingers 1 --stack 1 --width 4 --length-n 0.15",
-    "--fingers": "--fingers 0 --stack 1 --width 4",
-    "--stack": "--fingers 1 --stack 0 --width 4",
-    "--dev": "--dev pfet_01v8_hvt,nfet_01v8_lvt --fingers 1 --stack 1 --width 4",
-    "--kit": "--fingers 1 --stack 1 --width 4 --kit nokit",
-    "--width": "--fingers 1 --stack 1 --width 0.3",
-    "--leg": "--leg b12",
-}
-
-
-@pytest.mark.parametrize("option", sorted(SWITCH_BAD))
-def test_bad_switch_input(option, tmp_path, capsys):
-    out = tmp_path / "bad"
-    code = cli.main(shlex.split(f"prim switch {SWITCH_BAD[option]} -o {out}"))
-    message = capsys.readouterr().err.strip()
-    assert code == 2
-    assert len(message.splitlines()) == 1
-    assert option in message
-    assert not out.exists()
 
 
 @pytest.mark.parametrize("name", ["b0", "b11", "term"])

@@ -41,14 +41,12 @@ TRACKS = Tracks(R["via2.1a"] + 2 * R["m3.4"], R["m3.2"])
 DRIVERS = {"n": ("nfet_01v8", 0.65, 0.15), "p": ("pfet_01v8", 1.0, 0.15)}
 PIN = 0.6
 GATE_BUS = 0.3
-GROUP_GAP = 8                           # tracks between driver groups, for their rings and nwell.2a
 PAIR_TRACKS = 3                         # a pair's two outputs, 1.84 um apart, sit near tracks this far apart
 PAIR_PITCH = 4                          # tracks between neighbouring pairs' left outputs
 PAIR_WIDTH = 1.84                       # a pair's left output to its right one
 MIN_SPAN = 5 * TRACKS.pitch + 0.45      # tap column to leg end, for sel, selb, leg, iout and vcm
 UP_SPACING = 5.0                        # leg width for each up track of leg, iout and vcm
 UP_CURRENT = 0.3e-6                     # and leg current, for the untrimmed legs
-UP_REACH = 3.0                          # iout and vcm buses run the whole tier, so their tracks may stray
 
 
 @dataclass
@@ -405,11 +403,6 @@ def code_head(cell):
 
 def left_output(cell):
     return next(x for net, x in cell.n.columns if net == "ya")
-
-
-def shift_cells(cells, dx):
-    for c in cells:
-        c.p, c.n = mos.shifted(c.p, dx), mos.shifted(c.n, dx)
 
 
 def place_row(cells, targets, left, right, blocked):
