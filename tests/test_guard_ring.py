@@ -346,11 +346,12 @@ def test_well_reason_comes_from_the_outermost_ring(tmp_path, inner, outer, said)
     assert f"guard_ring: deep n-well at (5.000, 5.000) {said}" in result.lines, result.lines
 
 
-# the real bank, once the lead's generator is in
+# the switch bank as generated
 
 @pytest.fixture
 def real_bank(tmp_path):
-    switchbank = pytest.importorskip("wader.switchbank")
+    from wader import switchbank
+
     switchbank.generate_bank("sw_bank", tmp_path)
     return tmp_path / "sw_bank.gds"
 
