@@ -107,7 +107,7 @@ def pins(cells):
             middle += [(cell.output(name), x, side) for name, x in row.columns if cell.output(name)]
         for name, x in cell.n.columns:
             if cell.output(name):
-                outputs[cell.output(name)] = x
+                outputs.setdefault(cell.output(name), x)
     return middle, outputs
 
 
