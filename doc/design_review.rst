@@ -19,7 +19,7 @@ one deep n-well and replaces the 13 PMOS-led leg cells of the first design.
 Rows 1, 4 and 13 now point at the bank's sizing, its generator tests and its
 rows in the sign-off configuration, and so do the switch parts of rows 23 to
 32. The figures of those rows on the extracted ``sw_bank`` are given in the
-Switch bank notes (section Sign-off run). The parsing of row 7 is checked by
+Switch bank notes (section Drop testbench). The parsing of row 7 is checked by
 ``tests/test_cli.py``. Every other row, and the parts of rows 1, 4 and 13 that
 need the trim DACs, the ladder or the linearity bench, points at a bench that
 is not built yet and at its open item on the pending list.
@@ -293,13 +293,15 @@ is not built yet and at its open item on the pending list.
        ff, 85 °C, the easiest case.
      - major
      - Accepted, because the area limit is binding and the supply is
-       specified at 1.2 V. The datasheet states the lowest vdd (about 1.17 V
-       at ss, -20 °C). The datasheet is not built yet:
-       ``brief:call:views``.
-     - Crossing runs of ``switch_drop`` at ss, -20 °C with vdd at 1.14 V and
-       1.08 V, run by hand outside CI (Switch bank notes, section Supply
-       sensitivity), and the stretch rows ``switch_sigma_low_b0`` to
-       ``switch_sigma_low_term`` at 1.14 V.
+       specified at 1.2 V. The crossing runs put the lowest vdd at ss,
+       -20 °C at 1.20 V: at 1.19 V the drop sigma of ``b1`` reads 22.9 µV,
+       at 1.14 V 53.0 µV and at 1.08 V 106.2 µV. The misses are on the
+       pending list. The datasheet that states the lowest vdd is not built
+       yet: ``brief:call:views``.
+     - Crossing runs of ``switch_drop`` at ss, -20 °C with vdd from 1.19 V
+       down to 1.08 V, run by hand outside CI (Switch bank notes, section
+       Supply sensitivity), and the stretch rows ``switch_sigma_low_b0`` to
+       ``switch_sigma_low_term`` at 1.14 V in every sign-off run.
    * - 26
      - The fallback without a sourcing mirror needs 127 units and 64 selects
        a DAC, about 400 devices, and 3,250 for eight, over the device budget.

@@ -719,7 +719,7 @@ own as well as in the bank.
 Area
 ----
 
-``sw_bank`` is 141.68 µm by 70.50 µm, or 9,988 µm². That is the bounding box,
+``sw_bank`` is 143.32 µm by 69.56 µm, or 9,969 µm². That is the bounding box,
 which ``signoff run signoff/r2r.toml`` reports as ``sw_bank.area_um2`` and our
 own row ``switch_bank_area`` holds to 10,000 µm² for the switch legs of both
 ladders with their drivers. The sizing estimated 6,841 µm² of strips and
@@ -733,39 +733,39 @@ cells``:
      - Size
      - Area
    * - whole cell
-     - 141.68 × 70.50 µm
-     - 9,988 µm²
+     - 143.32 × 69.56 µm
+     - 9,969 µm²
    * - deep n-well
-     - 139.41 × 59.56 µm
-     - 8,303 µm²
+     - 141.05 × 59.56 µm
+     - 8,401 µm²
    * - the eleven tiers (lvt marker)
      -
-     - 6,822 µm²
+     - 6,834 µm²
    * - switch gates (diffusion under poly in the deep n-well)
      -
      - 2,795 µm²
    * - below the deep n-well, across the cell
-     - 141.68 × 9.805 µm
-     - 1,389 µm²
-   * - beside and above the deep n-well
-     -
-     - 296 µm²
+     - 143.32 × 8.87 µm
+     - 1,271 µm²
 
-The tiers come to about the sizing's estimate, so the estimate holds for the
-strips, and the rest of the cell is what the estimate leaves out. Inside the
-deep n-well, 1,481 µm² lie outside the tiers. About two thirds of it is the
-frame, which adds 2.4 to 2.6 µm on every side of the tiers for the vcm ptap
-ring and the n-well ring with its ntap ring. The rest is the two 1.9 µm gaps
-between the blocks, the rails of the chain gates, and the space beside the
-shorter tiers of each side block, about half of it beside the two tiers that
-hold one leg. The tap columns sit inside the tiers and take 267 µm² of tap
-diffusion, with their spacing to the strips about twice that.
+The tiers come to about the sizing's estimate, and the rest is what the
+estimate leaves out: the frame, which adds about 2.5 µm on every side of the
+tiers for the vcm ptap ring and the n-well ring with its ntap ring, the gaps
+between the blocks, the chain rails, the space beside the shorter tiers of each
+side block, and the tap columns. Below the deep n-well stand the channel, the
+row of driver pairs with its vss rail and ptap strip, and the lower side of the
+outer ring. The driver n-well is 4.55 µm below the deep n-well, where nwell.7
+asks for 4.5 µm, so the lower strip is as low as that rule lets it be. Beside
+and above the deep n-well there are 1.135 µm for the n-well ring's overlap and
+the vss ring. The margin under the row's 10,000 µm² is 31 µm², so a layout
+change that adds a tenth of a micrometre to the width or the height breaks it.
 
-Below the deep n-well are the three driver groups, the vss ptap strip, the code
-pins and the lower side of the outer ring. The router channel runs over the
-lower sides of the frame rings. The driver n-wells stand 5.49 µm below the deep
-n-well, against the 4.5 µm that nwell.7 requires. Beside and above the deep
-n-well there is only the n-well ring's overlap of it and the vss ring.
+The layout reached this in three steps, each measured with the same GDS
+bounding box. The first bank, with iout and vcm buses shared along each tier
+and single inverters in three groups, was 11,184 µm², then 9,988 µm² after a
+tighter frame and a better deal of the legs onto tiers. Giving every leg its
+own iout and vcm buses and met4 bands, which the spread needed, took it to
+10,319 µm², and the row of inverter pairs brought it back to 9,969 µm².
 
 Drop testbench
 --------------
@@ -800,10 +800,14 @@ figures, over both ladders and the worse code state.
    * - ``switch_trim_spread``
      - largest drop difference between a trimmed and an untrimmed leg
      - 100 µV at every corner
-   * - ``switch_sigma_b0`` to ``switch_sigma_b7``, ``switch_sigma_term``
+   * - ``switch_sigma_b0`` to ``switch_sigma_b7``, ``switch_sigma_term``, and
+       ``switch_sigma_b_b0`` to ``switch_sigma_b_term`` for ladder B
      - drop sigma of each untrimmed leg steered to iout, over 40 fixed-seed
        samples
      - 20 µV at ss, -20 °C
+   * - ``switch_bank_area``
+     - bounding box of ``sw_bank``
+     - 10,000 µm²
    * - ``switch_drop_b0`` to ``switch_drop_term`` (stretch)
      - drop of each leg steered to iout
      - 1,000 µV
@@ -811,8 +815,107 @@ figures, over both ladders and the worse code state.
      - largest difference of one leg's drop between the two code states
      - printed
 
-The figures of this testbench on the extracted bank are given in the section
-Sign-off run.
+The figures below come from ``signoff run signoff/r2r.toml`` on the extracted
+bank of 9,969 µm² (one nominal run a corner, 40 fixed-seed samples at ss and
+-20 °C for the sigma rows). Drops are in µV, steered to iout. Ladder B's drops
+are magnitudes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - A ``b0``
+     - A ``b7``
+     - A ``b8``
+     - A ``b11``
+     - B ``b0``
+     - B ``b11``
+     - ``switch_spread``
+     - ``switch_trim_spread``
+     - ``switch_sides``
+   * - tt, 27 °C
+     - 304.7
+     - 318.1
+     - 342.6
+     - 347.5
+     - 302.5
+     - 347.0
+     - 13.63
+     - 45.97
+     - 3.36
+   * - tt, -20 °C
+     - 392.9
+     - 406.5
+     - 435.7
+     - 440.2
+     - 389.7
+     - 438.6
+     - 13.81
+     - 50.90
+     - 3.74
+   * - tt, 85 °C
+     - 254.7
+     - 267.8
+     - 291.5
+     - 296.5
+     - 252.9
+     - 296.4
+     - 13.28
+     - 44.69
+     - 3.00
+   * - ss, -20 °C
+     - 683.3
+     - 696.5
+     - 721.8
+     - 724.8
+     - 674.9
+     - 717.7
+     - 13.54
+     - 46.06
+     - 4.91
+   * - ss, 85 °C
+     - 348.8
+     - 361.8
+     - 380.5
+     - 385.2
+     - 346.5
+     - 384.6
+     - 13.30
+     - 39.51
+     - 3.23
+   * - ff, -20 °C
+     - 255.6
+     - 269.2
+     - 297.7
+     - 302.9
+     - 253.5
+     - 302.5
+     - 13.84
+     - 50.50
+     - 3.32
+   * - ff, 85 °C
+     - 195.4
+     - 208.4
+     - 234.5
+     - 239.8
+     - 193.8
+     - 239.9
+     - 13.18
+     - 47.21
+     - 2.93
+
+The spread is nearly the same at every corner because most of it is wiring:
+``b7`` carries 0.72 µA and reads about 13 µV more than ``b0`` on its leg track
+and its stubs, while the switches themselves agree within 0.7 µV on the
+schematic. Over the 40 samples at ss and -20 °C the largest drop sigma is
+19.03 µV (ladder A's ``b1``), then 17.39 µV (ladder B's ``b1``) and 16.69 µV
+(A's ``b3``), against the 20 µV of the rows. These legs have P·S = 8 and a
+predicted sigma of 15.95 µV, and a sigma from 40 samples scatters by about
+11 %, so their margin is small. The off side of ``sw_b0`` and ``sw_term``
+passes 0.00077 pA into iout at ff and 85 °C, which is one rounding step of the
+print with wire resistance in the netlist, so it is an upper bound. Ladder A's
+legs drop 0.7 to 7.6 µV more than ladder B's (stretch row
+``switch_gain_drop``), most at ss and -20 °C.
 
 Supply sensitivity
 ------------------
@@ -826,12 +929,94 @@ rows to hold down to a vdd of about 1.17 V at ss and -20 °C, and the datasheet
 will give that lowest vdd. The specification holds at 1.2 V, and the
 architecture accepts this sensitivity because the area limit is binding.
 
-The crossing runs at ss and -20 °C with vdd at 1.14 V (corner ``ss_cold_114``
-in ``benches/crossings.toml``) and at 1.08 V (``ss_cold_low``) are run by hand
-outside CI with ``signoff sim benches/crossings.toml switch_drop --corner
-NAME``, and the stretch rows ``switch_sigma_low_b0`` to
-``switch_sigma_low_term`` print the random drop at 1.14 V. Their figures are
-reported below.
+The crossings were run once by hand outside CI, with ``signoff sim
+benches/crossings.toml switch_drop --corner NAME`` on the extracted bank, one
+nominal run and the 40 fixed-seed samples of the sigma rows at each corner.
+``benches/crossings.toml`` adds these corners to the locked ones. The stretch
+rows ``switch_sigma_low_b0`` to ``switch_sigma_low_term`` print the random drop
+at 1.14 V in every sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - A ``b0`` drop
+     - ``switch_spread``
+     - ``switch_trim_spread``
+     - largest drop sigma
+     - rows that miss
+   * - ss, -20 °C, 1.20 V (locked)
+     - 683.3 µV
+     - 13.54 µV
+     - 46.06 µV
+     - 19.03 µV (A ``b1``)
+     - none
+   * - ss, -20 °C, 1.19 V
+     - 794.7 µV
+     - 13.44 µV
+     - 48.88 µV
+     - 22.94 µV (A ``b1``)
+     - sigma of A ``b1``, ``b3`` and B ``b1``
+   * - ss, -20 °C, 1.18 V
+     - 926.2 µV
+     - 13.40 µV
+     - 54.54 µV
+     - 27.53 µV (A ``b1``)
+     - sigma of six legs
+   * - ss, -20 °C, 1.17 V
+     - 1,079.7 µV
+     - 13.44 µV
+     - 64.56 µV
+     - 32.85 µV (A ``b1``)
+     - sigma of most legs
+   * - ss, -20 °C, 1.14 V
+     - 1,672.0 µV
+     - 14.48 µV
+     - 141.89 µV
+     - 53.02 µV (A ``b1``)
+     - every sigma row, trim spread
+   * - ss, -20 °C, 1.08 V
+     - 2,987.3 µV
+     - 21.46 µV
+     - 589.82 µV
+     - 106.16 µV (A ``b1``)
+     - every row
+   * - ff, 85 °C, 1.08 V
+     - 436.9 µV
+     - 18.83 µV
+     - 49.78 µV
+     - 5.20 µV
+     - none
+   * - ss, -20 °C, resistors low
+     - 802.2 µV
+     - 15.80 µV
+     - 53.93 µV
+     - 22.36 µV (A ``b1``)
+     - sigma of A ``b1``
+   * - ss, -20 °C, resistors high
+     - 599.9 µV
+     - 11.93 µV
+     - 40.52 µV
+     - 16.69 µV
+     - none
+   * - ff, 85 °C, resistors high
+     - 171.6 µV
+     - 11.59 µV
+     - 41.48 µV
+     - 1.83 µV
+     - none
+
+At ss and -20 °C the switch rows hold at 1.20 V and no lower: at 1.19 V the
+sigma of ``b1`` and ``b3`` already passes 20 µV. That is the lowest vdd for
+the datasheet, below the Wader architecture's estimate of about 1.17 V, because
+the legs with P·S = 8 sit at 19 µV at 1.2 V in these samples against the
+15.95 µV that the sizing predicts. Low resistors at ss and -20 °C carry 17 %
+more current and push ``b1`` to 22.36 µV. Each of these misses is listed on
+the pending list. A larger P·S for those legs, or a lower drop, would cost
+devices or area that the bank does not have: the sizing aimed at 14 µV instead
+of 16 µV (``python3 -m wader.sizing`` with ``SEARCH_RANDOM_UV`` at 14) keeps
+908 devices but grows the strip estimate from 6,841 to 7,320 µm², which would
+take the bank past its 10,000 µm².
 
 First design
 ------------
