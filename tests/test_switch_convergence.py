@@ -15,7 +15,7 @@ SERIES_OHM = 0.05
 VDD = 1.2
 
 # Measured on the schematic at ss, -20 C with the bench's tolerances: 53 to the
-# first op and 32 to 53 after each change. Floating inner nodes would need hundreds.
+# first op and 33 to 53 after each change. Floating inner nodes would need hundreds.
 MOST_ITERATIONS = 110
 
 generator = load(ROOT / "benches" / "switch_drop.py", "switch_drop_generator")
