@@ -4,13 +4,13 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from . import logic, mos
+from . import mos
+from .bankdrivers import PAIR_TRACKS, draw_drivers
 from .devices import tap_ring
 from .layout import on_grid
-from .placement import Tracks
-from .router import draw as draw_routing, route
 from .tech import RULES as R
 from .tracks import Vertical, allocate, allocate_pairs
+from .vias import TRACKS, stack, via_column, vline
 
 HALF_VIA1 = R["via.1a"] / 2
 BAND = mos.BAR_GAP + mos.BAR            # diffusion edge to the far edge of a gate comb
@@ -25,8 +25,6 @@ SET_PITCH = 6.0                         # strip height served by one set of four
 BUS_MIN = 0.3
 BUS_MAX = 1.5
 BUS_NETS = ("iout", "vcm", "leg", "m")
-# met2 under a via2 stacked on a via1: the adjacent-side enclosures of both, across and along
-PAD2 = (R["via2.1a"] + 2 * R["via2.5"], R["via.1a"] + 2 * R["m2.5"])
 RING = 0.41
 PTAP_CLEAR = 0.45                       # tiers to the vcm ptap ring, psdm.2 from the tap columns
 PTAP_TO_WELL = 0.42                     # with PTAP_CLEAR and the ring, nwell.2a from the pmos islands
@@ -37,13 +35,8 @@ BAND4_TALL = 12.0                       # the trimmed legs' tier carries their l
 # Bands and spines are wider than 3 um in places, so every met4 space is the wide-metal one (m4.5ab)
 M4_SPACE = 0.4
 SPINE = BLOCK_GAP - 2 * M4_SPACE       # met4 spines in the gaps between blocks
-TRACKS = Tracks(R["via2.1a"] + 2 * R["m3.4"], R["m3.2"])
-DRIVERS = {"n": ("nfet_01v8", 0.65, 0.15), "p": ("pfet_01v8", 1.0, 0.15)}
 PIN = 0.6
 GATE_BUS = 0.3
-PAIR_TRACKS = 3                         # a pair's two outputs, 1.84 um apart, sit near tracks this far apart
-PAIR_PITCH = 4                          # tracks between neighbouring pairs' left outputs
-PAIR_WIDTH = 1.84                       # a pair's left output to its right one
 MIN_SPAN = 5 * TRACKS.pitch + 0.45      # tap column to leg end, for sel, selb, leg, iout and vcm
 UP_SPACING = 5.0                        # leg width for each up track of leg, iout and vcm
 UP_CURRENT = 0.3e-6                     # and leg current, for the untrimmed legs
@@ -347,99 +340,6 @@ def draw_tier(drawing, cell, tier):
 
 # via stacks
 
-def stack(drawing, cell, x, y, top="met3", bottom="met1"):
-    """Vias from met1 (or met2) up to met3 (or met4) at one point, with their pads."""
-    layers = ["met1", "met2", "met3", "met4"]
-    low, high = layers.index(bottom), layers.index(top)
-    half = {"via": R["via.1a"] / 2, "via2": R["via2.1a"] / 2, "via3": R["via3.1"] / 2}
-    for level in range(low, high):
-        via = ("via", "via2", "via3")[level]
-        size = half[via]
-        drawing.box(cell, via, x - size, y - size, x + size, y + size)
-    if low == 0:
-        pad = R["via.1a"] / 2 + R["via.5a"]
-        drawing.box(cell, "met1", x - pad, y - pad, x + pad, y + pad)
-    if low <= 1 < high:
-        across, along = PAD2[0] / 2, PAD2[1] / 2
-        drawing.box(cell, "met2", x - across, y - along, x + across, y + along)
-    if high == 3:
-        pad = R["via3.1"] / 2 + R["m4.3"]
-        drawing.box(cell, "met4", x - pad, y - pad, x + pad, y + pad)
-
-
-def via_column(drawing, cell, x, low, high, via):
-    """As many vias as fit along a track between low and high, the metal below being that tall."""
-    size = R["via2.1a"] if via == "via2" else R["via3.1"]
-    border = R["via2.4"] if via == "via2" else R["m4.3"]
-    centres = mos.contact_row(low, high, size, R["via2.2"], border=border) or [on_grid((low + high) / 2)]
-    for y in centres:
-        drawing.box(cell, via, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def vline(drawing, cell, x, low, high):
-    half = TRACKS.width / 2
-    drawing.box(cell, "met3", x - half, low, x + half, high)
-
-
-# drivers
-
-def driver_cells(legs, down):
-    """A pair of inverters a leg, code to selb and selb to sel, its outputs in the order of their tracks."""
-    cells = []
-    for leg in legs:
-        nets = leg.nets
-        if down[nets["selb"]].x <= down[nets["sel"]].x:
-            cells.append(logic.Cell(leg.name, "pair", [nets["code"], nets["selb"]], [nets["selb"], nets["sel"]]))
-        else:
-            cells.append(logic.Cell(leg.name, "pair", [nets["selb"], nets["code"]], [nets["sel"], nets["selb"]]))
-    return cells
-
-
-def code_head(cell):
-    """x of the pmos head of the input that a pair takes from its code pin."""
-    index = next(index for index, net in enumerate(cell.inputs) if not net.startswith("sel"))
-    return logic.head_x(cell.p.gates[index], logic.outward(cell, index))
-
-
-def left_output(cell):
-    return next(x for net, x in cell.n.columns if net == "ya")
-
-
-def place_row(cells, targets, left, right, blocked):
-    """Pairs in one row, each left output on the track nearest its target, PAIR_PITCH tracks apart at least,
-    every output between left and right, and no code head within a track of an x in blocked."""
-    offsets = []
-    for cell in cells:
-        logic.plan([cell], [], 0.0, DRIVERS)
-        offsets.append((left_output(cell), code_head(cell) - left_output(cell)))
-    first = TRACKS.reaching(left)
-    last = int((right - PAIR_WIDTH - TRACKS.origin) // TRACKS.pitch)
-    wanted = [TRACKS.reaching(x - 1e-6) for x in targets]
-
-    def sweep(floor):
-        placed = []
-        for index, (target, (_, code)) in enumerate(zip(wanted, offsets)):
-            track = max(target, floor if not placed else placed[-1] + PAIR_PITCH)
-            while any(abs(TRACKS[track] + code - x) < TRACKS.pitch for x in blocked):
-                track += 1
-            placed.append(track)
-        return placed
-
-    placed = sweep(first)
-    for _ in range(len(cells)):
-        if placed[-1] <= last:
-            break
-        # room is short on the right: start further left, as far as the row's left end allows
-        excess = placed[-1] - last
-        moved = [max(first, track - excess) for track in placed]
-        wanted[:] = moved
-        placed = sweep(first)
-    if placed[-1] > last:
-        raise ValueError(f"drivers: {len(cells)} pairs of inverters do not fit under the bank")
-    for cell, (slot, _), track in zip(cells, offsets, placed):
-        logic.plan([cell], [], on_grid(TRACKS[track] - slot), DRIVERS)
-
-
 # the whole bank
 
 @dataclass
@@ -602,117 +502,6 @@ def draw(drawing, cell, bank):
 
     bottom = draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid)
     draw_top(drawing, cell, bank, verticals, frame, bottom, bars)
-
-
-def draw_drivers(drawing, cell, bank, blocks, verticals, supplies, frame, grid):
-    """Driver groups under each block, the channel to the tracks, and the vss and vdd rails; returns the bottom."""
-    half = logic.BRANCH / 2
-    down = {wire.net: wire for wire in verticals if wire.down}
-    # one row of pairs under the whole bank, in the order of their tracks, so no two nets cross in the
-    # channel; the outputs stay inside the ptap ring, beside whose lower ends the channel runs
-    legs = [leg for block in blocks for tier in block for leg in tier.legs]
-    cells = sorted(driver_cells(legs, down), key=lambda cell: down[cell.out[0]].x)
-    vdd = [wire.x for wire in supplies if wire.net == "vdd"]
-    inside = frame.ptap_inner
-    place_row(cells, [down[cell.out[0]].x for cell in cells], inside.left + 0.6, inside.right - 0.6, vdd)
-    groups = [cells]
-
-    # channel pins
-    upper = []
-    outputs = {}
-    for cells in groups:
-        _, found = logic.pins(cells)
-        outputs.update(found)
-    # a pair's outputs are 1.84 um apart, so each rises to the track nearest it and jogs across
-    pins = {net: TRACKS[round((x - TRACKS.origin) / TRACKS.pitch)] for net, x in outputs.items()}
-    for wire in verticals:
-        if wire.down:
-            upper.append((wire.net, wire.x, "top"))
-            upper.append((wire.net, pins[wire.net], "bottom"))
-
-    # heights from the deep n-well down
-    channel_top = on_grid(frame.interior.bottom - 0.9)
-    channel_bottom = on_grid(channel_top - logic.channel_height(upper))
-    rail = on_grid(channel_bottom - 0.3)
-    n_y = on_grid(rail - 0.75 - DRIVERS["n"][1])
-    middle_top = on_grid(n_y - mos.BAR_GAP - mos.BAR)
-    middles = []
-    for cells in groups:
-        middle, _ = logic.pins(cells)
-        middles.append(middle)
-    middle_height = max(max(logic.channel_height(middle), 1.2) for middle in middles)
-    middle_bottom = on_grid(middle_top - middle_height)
-    p_y = on_grid(middle_bottom - mos.BAR_GAP - mos.BAR - DRIVERS["p"][1])
-
-    # the drivers' n-wells keep nwell.7 from the deep n-well
-    well_top = middle_bottom + 0.3 + RING + 0.18
-    shift = min(0.0, on_grid(frame.dnwell.bottom - R["nwell.7"] - 0.05 - well_top))
-    rail, n_y, middle_top, middle_bottom, p_y = (on_grid(value + shift) for value in
-                                                 (rail, n_y, middle_top, middle_bottom, p_y))
-
-    rings = []
-    for cells, middle in zip(groups, middles):
-        logic.draw(drawing, cell, cells, p_y, n_y, middle_bottom, middle_top)
-        logic.implants(drawing, cell, cells)
-        p_left = min(c.p.diff.left for c in cells)
-        p_right = max(c.p.diff.right for c in cells)
-        ring = tap_ring(drawing, cell, kdb.DBox(p_left - 0.4, p_y - 0.4, p_right + 0.4, middle_bottom + 0.3),
-                        "ntap", RING, metal_sides=(0,))
-        rings.append(ring)
-        draw_routing(drawing, cell, route(logic.channel(middle, middle_bottom, middle_top)))
-        logic.supplies(drawing, cell, cells, ring.outer.bottom + 0.1, rail)
-        jog = on_grid(channel_bottom - 0.35)
-        for c in cells:
-            for net in c.out:
-                x, pin = outputs[net], pins[net]
-                drawing.box(cell, "met1", x - half, c.n.diff.center().y, x + half, jog + half)
-                drawing.box(cell, "met1", min(x, pin) - half, jog - half, max(x, pin) + half, jog + half)
-                drawing.box(cell, "met1", pin - half, jog - half, pin + half, channel_bottom)
-    draw_routing(drawing, cell, route(logic.channel(upper, channel_bottom, channel_top)))
-
-    # down tracks end in the channel's top edge
-    stop_y = on_grid(channel_top + 0.35)
-    for wire in verticals:
-        if wire.down:
-            stack(drawing, cell, wire.x, stop_y)
-            drawing.box(cell, "met1", wire.x - half, channel_top, wire.x + half, stop_y)
-            vline(drawing, cell, wire.x, stop_y - 0.2, wire.y_high + 0.2)
-            for y in wire.stops:
-                stack(drawing, cell, wire.x, y, bottom="met2")
-
-    # supply rails: vdd on the rings' lower sides, vss on met2 over the nmos rows
-    vdd_y = rings[0].met1_sides[0]
-    xs = [wire.x for wire in supplies]
-    left = min([r.outer.left for r in rings] + xs) - 0.3
-    right = max([r.outer.right for r in rings] + xs) + 0.3
-    drawing.box(cell, "met1", left, vdd_y.bottom, right, vdd_y.top)
-    track = TRACKS.width / 2
-    drawing.box(cell, "met2", left, rail - track, right, rail + track)
-    strip = kdb.DBox(left + 0.5, rail - RING / 2, right - 0.5, rail + RING / 2)
-    drawing.box(cell, "tap", strip.left, strip.bottom, strip.right, strip.top)
-    drawing.box(cell, "li", strip.left, strip.bottom, strip.right, strip.top)
-    grow = R["psd.5b"]
-    drawing.box(cell, "psdm", strip.left - grow, strip.bottom - grow, strip.right + grow, strip.top + grow)
-    for x in mos.contact_row(strip.left, strip.right, mos.LICON, R["licon.2"] + 0.01, border=0.12):
-        drawing.box(cell, "licon", x - mos.LICON / 2, rail - mos.LICON / 2, x + mos.LICON / 2, rail + mos.LICON / 2)
-    for wire in supplies:
-        y = on_grid(vdd_y.center().y) if wire.net == "vdd" else rail
-        bottom = "met1" if wire.net == "vdd" else "met2"
-        stack(drawing, cell, wire.x, y, bottom=bottom)
-        vline(drawing, cell, wire.x, y - 0.2, wire.y_high)
-        for stop in wire.stops:
-            stack(drawing, cell, wire.x, stop)
-
-    # code inputs from the lower edge to each first inverter's pmos head
-    bottom = on_grid(min(r.outer.bottom for r in rings) - 0.4)
-    codes = []
-    for cells in groups:
-        for c in cells:
-            x = code_head(c)
-            y = on_grid(c.p.diff.top + mos.BAR_GAP + mos.BAR / 2)
-            stack(drawing, cell, x, y)
-            codes.append((next(net for net in c.inputs if not net.startswith("sel")), x, y))
-    return {"bottom": bottom, "codes": codes, "rail": rail, "vdd": vdd_y, "left": left, "right": right}
 
 
 def draw_top(drawing, cell, bank, verticals, frame, below, bars):
