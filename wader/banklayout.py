@@ -174,10 +174,10 @@ def bus_sets(bottom, top):
     return centres, width
 
 
-def comb(drawing, cell, row, gates, above, reach=(0.0, 0.0)):
-    """Poly bar along the whole island and `reach` beyond it, tied to the gates given; returns its met1 bar."""
-    left = on_grid(min(gate.left for gate in row.gates) - reach[0])
-    right = on_grid(max(gate.right for gate in row.gates) + reach[1])
+def comb(drawing, cell, row, gates, above):
+    """Poly bar along the whole island, tied to the gates given; returns its met1 bar."""
+    left = min(gate.left for gate in row.gates)
+    right = max(gate.right for gate in row.gates)
     if above:
         low = row.diff.top + mos.BAR_GAP
         for gate in gates:
@@ -252,11 +252,10 @@ def draw_leg(drawing, cell, tier, leg, nets):
     return bars, buses
 
 
-def leg_current(leg):
-    """The leg's ladder current from the leg table, in A."""
-    from .legs import LEGS
-
-    return LEGS[leg.table]["current_ua"] * 1e-6 if leg.table in LEGS else 0.0
+def pin_tracks(leg):
+    """Tracks of an untrimmed leg's own current up to its pin, one for every UP_CURRENT, since that
+    wire adds to the leg's drop."""
+    return 1 + int(leg.current / UP_CURRENT)
 
 
 def bus_stops(buses, net):
@@ -268,7 +267,7 @@ def bus_heights(buses, net):
 
 
 def draw_tier(drawing, cell, tier):
-    """Strips, tap columns, wells, markers and the tier-wide iout and vcm buses; returns the verticals."""
+    """Strips, tap columns, wells, markers and each leg's iout and vcm buses; returns the tracks they need."""
     verticals = []
     for leg in tier.legs:
         bars, buses = draw_leg(drawing, cell, tier, leg, leg.nets)
@@ -307,12 +306,11 @@ def draw_tier(drawing, cell, tier):
             left, right = leg_span(tier, leg)
             verticals.append(Vertical(leg.nets[net], left + 0.2, right - 0.2, None, max(stops),
                                       stops=stops, down=True))
-        # a leg's own current climbs on one track for every few um of a trimmed leg, or every
-        # UP_CURRENT of an untrimmed one, since its wiring adds to the leg's drop; the short
-        # stubs of an untrimmed leg take one track each
+        # a trimmed leg's current climbs on one track for every few um of leg; the short stubs
+        # of an untrimmed leg take one track each
         width = leg.rows.right - leg.rows.left
         if tier.chains:
-            count = 1 + int(leg_current(leg) / UP_CURRENT)
+            count = pin_tracks(leg)
         else:
             count = max(1, int(width // UP_SPACING))
         for net in ("leg", "iout", "vcm"):
@@ -331,14 +329,10 @@ def draw_tier(drawing, cell, tier):
                 part = (high - low) / tracks
                 first, last = (low, high) if tier.chains or net == "leg" else (low + part * index,
                                                                                  low + part * (index + 1))
-                wire = Vertical(leg.nets[net], on_grid(first + 0.2), on_grid(last - 0.2), bottom, top, stops=stops,
-                                bus=True, spans=bus_heights(leg.buses, net))
-                wire.band = tier.bands().get(net)
-                verticals.append(wire)
+                verticals.append(Vertical(leg.nets[net], on_grid(first + 0.2), on_grid(last - 0.2), bottom, top,
+                                          stops=stops, spans=heights, band=tier.bands().get(net)))
     return verticals
 
-
-# via stacks
 
 # the whole bank
 

@@ -192,11 +192,11 @@ def ladderarray(args):
     return 0
 
 
-def leg_table():
+def leg_table(option):
     try:
         from . import legs
     except ImportError:
-        raise UsageError("--leg: no leg table; write it with python3 -m wader.sizing --write") from None
+        raise UsageError(f"{option}: no leg table; write it with python3 -m wader.sizing --write") from None
     return legs
 
 
@@ -208,7 +208,7 @@ def switch(args):
     if args.dev != SWITCH_DEVICES:
         raise UsageError(f"--dev: unknown device pair '{args.dev}', allowed: {SWITCH_DEVICES}")
     if args.leg is not None:
-        table = leg_table()
+        table = leg_table("--leg")
         if args.leg not in table.LEGS:
             raise UsageError(f"--leg: unknown leg '{args.leg}', allowed: {', '.join(table.LEGS)}")
         for option in ("fingers", "stack", "width", "width_p"):
@@ -222,7 +222,7 @@ def switch(args):
                 raise UsageError(f"--{option}: needed unless --leg is given")
         width_p = args.width_p
         if width_p is None:
-            width_p = max(snap(args.width * leg_table().RATIO), RULES["difftap.2"])
+            width_p = max(snap(args.width * leg_table("--width-p").RATIO), RULES["difftap.2"])
         leg = generator.Leg(args.fingers, args.stack, args.width, width_p, args.length_n, args.length_p)
     generator.check(leg)
     out = writable(args.out)
@@ -244,7 +244,7 @@ def switchbank(args):
                          f"not {args.length_p:g}")
     if abs(args.length_p - least) > 1e-9:
         raise UsageError(f"--length-p: the leg table is sized at L = {least:g} um; size it again for {args.length_p:g}")
-    table = leg_table()
+    table = leg_table("prim switchbank")
     out = writable(args.out)
     generate_bank(out.name, out, table.LEGS)
     print(f"wader: wrote {out / out.name}.gds, .spice and .json")

@@ -20,6 +20,7 @@ class BankLeg:
     table: str                # the leg table's key, b0 .. b11 or term
     leg: switch.Leg
     code: str                 # the code pin that steers it
+    current: float = 0.0      # ladder current in A, from the leg table; 0 where no table gives one
     rows: switch.LegRows = None
 
     @property
@@ -82,10 +83,10 @@ def deal(legs, tiers, pitch=0.63, spare=3):
     A depth-first search over the legs in order; a leg's pin must lie in its own span and keep
     `spare` tracks of it free for the leg's other wires.
     """
-    from .banklayout import TAP, TAP_SPACE, UP_CURRENT, leg_current
+    from .banklayout import TAP, TAP_SPACE, pin_tracks
 
     lengths = [switch.plan(leg.leg).right for leg in legs]
-    counts = [1 + int(leg_current(leg) / UP_CURRENT) for leg in legs]
+    counts = [pin_tracks(leg) for leg in legs]
     best = {"width": float("inf"), "rows": None}
 
     def search(index, cursors, rows, last):
@@ -129,7 +130,8 @@ def plan_bank(name="sw_bank", table=None, tiers=None):
         from .legs import LEGS as table
     sizes = from_table(table)
     order = leg_order()
-    legs = [BankLeg(pin, table_key(pin), sizes[table_key(pin)], code_pin(pin)) for pin in order]
+    legs = [BankLeg(pin, table_key(pin), sizes[table_key(pin)], code_pin(pin),
+                    table[table_key(pin)]["current_ua"] * 1e-6) for pin in order]
     centre = [leg for leg in legs if leg.table in TRIMMED]
     first = legs.index(centre[0])
     if legs[first:first + len(centre)] != centre:

@@ -18,9 +18,9 @@ class Vertical:
     y_high: float
     stops: list = field(default_factory=list)      # heights that take a via
     down: bool = False       # runs down to the drivers
-    bus: bool = False        # stops are on met2 buses, not on met1 bars
     spans: dict = field(default_factory=dict)      # height of the metal at each stop, for rows of vias
     pull: float = None       # the x the wire would rather sit near; the middle of its window by default
+    band: tuple = None       # the met4 band, from y to y, that an iout or vcm stub lands on
     x: float = None
     track: int = None
 
