@@ -628,8 +628,11 @@ Wiring
 Met2 buses run along every strip in sets of four, iout, vcm, leg and m, one set
 for every 6 µm of strip height and at least one. Every bus belongs to one leg
 and runs from the tap column on its left to the next one, so no two legs share
-a piece of wire before the met4 below. Two more met2 buses run along each leg
-over its sel and selb combs, so a track anywhere above the leg can land on them.
+a piece of wire before the met4 below. The legs of a tier still share its met4
+bands, and every leg shares the spines and bars, so with complementary codes
+each leg's drop follows the currents of the other legs. Two more met2 buses run
+along each leg over its sel and selb combs, so a track anywhere above the leg
+can land on them.
 The first bank ran iout and vcm along whole tiers, and each leg's drop then
 followed the currents of its neighbours: ``la1``, which shares a tier with
 ``lb7``, read 9.4 µV low at ss and -20 °C, and ``switch_spread`` came to
@@ -907,7 +910,11 @@ are magnitudes.
 The spread is nearly the same at every corner because most of it is wiring:
 ``b7`` carries 0.72 µA and reads about 13 µV more than ``b0`` on its leg track
 and its stubs, while the switches themselves agree within 0.7 µV on the
-schematic. Over the 40 samples at ss and -20 °C the largest drop sigma is
+schematic. These figures hold with both ladders steered to the same side, where
+their currents cancel in iout and vcm. With complementary codes, as in use,
+each ladder's whole current crosses the bank's shared iout and vcm metal, and
+the drops of ``b0`` to ``b7`` and ``term`` spread by more than the row's 20 µV
+at every corner. Over the 40 samples at ss and -20 °C the largest drop sigma is
 19.03 µV (ladder A's ``b1``), then 17.39 µV (ladder B's ``b1``) and 16.69 µV
 (A's ``b3``), against the 20 µV of the rows. These legs have P·S = 8 and a
 predicted sigma of 15.95 µV, and a sigma from 40 samples scatters by about

@@ -208,9 +208,10 @@ more than it, moving by about 2 % over the corners (see the mirror notes).
 
 The input pair's n-well sits on the tail because with its body on
 ``vdd_trim`` the tail has no headroom at ss and -20 °C. The gates of the eight
-DACs on ``ubias`` set the loop's dominant pole, so the amplifier is stable with
-all eight attached (74° to 80° of phase margin) and less so with fewer (46° to
-61° with two). ``python3 benches/study/trim_bias.py`` (about 150 s on three
+DACs on ``ubias`` set the loop's dominant pole, so the margin falls with fewer
+DACs attached. On the extracted cells the loop is stable with one to eight DACs
+but rings after a step of ibias, most with one DAC, far more than the schematic
+study shows. ``python3 benches/study/trim_bias.py`` (about 150 s on three
 ngspice processes) gives the unit with its drain at 0.6 V, with ``ibias`` made
 as in the benches below:
 
@@ -249,6 +250,11 @@ as in the benches below:
      - 0.1487 LSB
      - 0.831 V
      - 0.1555 LSB
+
+A trim code holds only near the temperature it was set at. The sourcing unit
+moves from 0.1386 LSB at ss and -20 °C to 0.1477 LSB at ss and 85 °C (table
+above), so the calibration must be run again once the die temperature has
+moved.
 
 A sinking unit stays inside 0.140 to 0.150 LSB at every corner. A sourcing unit
 sits on the mirror's diode instead, whose voltage moves by 0.34 V over the

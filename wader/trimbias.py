@@ -63,10 +63,9 @@ def netlist(name="trim_bias"):
     # reference units
     lines += bank("XMref", REFERENCE_UNITS, "ref", "ubias", "vss", "vss", UNIT)
 
-    # Servo amplifier. The narrow tail runs at 2 to 4 nA, which puts the loop's unity gain at 20 to
-    # 60 kHz, below the poles of the reference drain and of the amplifier's own mirror. The gates of
-    # the eight DACs on ubias make the dominant pole, so the margin falls with fewer DACs attached
-    # (74 degrees with eight, 46 with two).
+    # Servo amplifier. The narrow tail runs at 2 to 4 nA, which puts the loop's unity gain below the
+    # poles of the reference drain and of the amplifier's own mirror. The gates of the eight DACs on
+    # ubias make the dominant pole, so the margin falls with fewer DACs attached.
     lines += [device_line("XMtail", "tail", "turn", "vdd_trim", "vdd_trim", TAIL)]
 
     # The pair sits in its own n-well on the tail, because with the body on vdd_trim the tail has
